@@ -1,0 +1,64 @@
+# ============================================================================
+# Makefile  builds, simulates and signs off beam-wake
+# ============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+KIT        := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
+PYTHON     ?= python3
+SIGNOFF    ?= signoff
+CONFIG     := signoff/beam_wake.toml
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+BENCHES    := sp noise wake pd supply_order function bias_loop
+
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+.PHONY: all netlists spiceinit sim test design clean
+
+all: netlists spiceinit
+
+# ---------------------------------------------------------------- netlists
+# xschem comments out the top cell's .subckt and .ends, which are restored so
+# that the hand-written levels above can instantiate each leaf.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(XSCHEMRC) | build/xschem
+	HOME=$${HOME:-/tmp}; mkdir -p $$HOME/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.spice.raw $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    build/xschem/$*.spice.raw > $@
+	rm -f build/xschem/$*.spice.raw
+
+build/xschem:
+	mkdir -p $@
+
+# ---------------------------------------------------------------- plain ngspice
+# Design decks under bench/design run with the kit's start-up file.
+spiceinit: build/spice/.spiceinit
+
+build/spice/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
+	mkdir -p build/spice
+	{ echo 'set num_threads=1'; sed -e 's|\$$PDK_ROOT/\$$PDK|$(KIT)|g' $<; } > $@
+
+design: netlists spiceinit
+	@for deck in bench/design/*.sp; do \
+	    name=$$(basename $$deck .sp); mkdir -p build/design/$$name; \
+	    ( cd build/design/$$name && SPICE_USERINIT_DIR=$(CURDIR)/build/spice \
+	      ngspice -b $(CURDIR)/$$deck > run.log 2>&1 ) || exit 1; \
+	    grep -E '^[a-z_0-9]+ *= ' build/design/$$name/run.log | sed "s/^/$$name./"; \
+	done
+
+# ---------------------------------------------------------------- sign-off
+sim: all
+	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

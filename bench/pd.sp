@@ -1,0 +1,48 @@
+beam-wake pd bench: power-down supply current, reference off
+* ============================================================================
+* pd.sp  power-down current and Vce of every npn13G2
+* ============================================================================
+* Idle currents are read at the end of a transient, not from an operating
+* point, because a failed operating point leaves latches undecided.
+
+.include ../models/bw_passives.spice
+.include ../netlist/bw_lna.spice
+.include bw_refsrc.spice
+
+.param vdd_logic=1.2
+
+* ---------------------------------------------------------------- supplies
+vdd  vdd       0 dc {vdd}
+vdl  vdd_logic 0 dc {vdd_logic}
+vdlb vdd_logic_buf 0 dc {vdd_logic}
+vref vdd_ref   0 dc {vdd}
+xref iref_out vdd_ref 0 bw_refsrc iset=0
+viref iref_out iref dc 0
+
+* ---------------------------------------------------------------- logic, powered down
+ven  en_in  0 dc 0
+vpre pre_in 0 dc 0
+xbuf_en  bias_en   en_in  vdd_logic_buf 0 sg13g2_buf_2
+xbuf_pre precharge pre_in vdd_logic_buf 0 sg13g2_buf_2
+
+* ---------------------------------------------------------------- ports
+rsrc rf_in 0 50
+rload rf_out 0 50
+
+xlna rf_in rf_out vdd vdd_logic 0 iref bias_en precharge bw_lna
+
+.control
+save vdd#branch vdl#branch viref#branch xlna.c1 xlna.e1 xlna.c2 xlna.e2
+tran 1n 2u
+meas tran idd avg i(vdd) from=1.8u to=2u
+meas tran idl avg i(vdl) from=1.8u to=2u
+meas tran iref_pin avg i(viref) from=1.8u to=2u
+let supply_ua = 1e6 * (-idd - idl + iref_pin)
+let vce_peak_v = vecmax(v(xlna.c1) - v(xlna.e1))
+if vecmax(v(xlna.c2) - v(xlna.e2)) > vce_peak_v
+  let vce_peak_v = vecmax(v(xlna.c2) - v(xlna.e2))
+end
+print supply_ua vce_peak_v
+.endc
+
+.end

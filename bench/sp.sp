@@ -1,0 +1,50 @@
+beam-wake sp bench: S-parameters and operating point, enabled
+* ============================================================================
+* sp.sp  S-parameters, stability, Vce and power, enabled
+* ============================================================================
+
+.include ../models/bw_passives.spice
+.include ../netlist/bw_lna.spice
+.include bw_refsrc.spice
+
+.param vdd_logic=1.2
+
+* ---------------------------------------------------------------- supplies
+vdd  vdd       0 dc {vdd}
+vdl  vdd_logic 0 dc {vdd_logic}
+vdlb vdd_logic_buf 0 dc {vdd_logic}
+vref vdd_ref   0 dc {vdd}
+xref iref_out vdd_ref 0 bw_refsrc iset=50u
+viref iref_out iref dc 0
+
+* ---------------------------------------------------------------- logic, enabled
+ven  en_in  0 dc {vdd_logic}
+vpre pre_in 0 dc 0
+xbuf_en  bias_en   en_in  vdd_logic_buf 0 sg13g2_buf_2
+xbuf_pre precharge pre_in vdd_logic_buf 0 sg13g2_buf_2
+
+* ---------------------------------------------------------------- ports
+v1 rf_in  0 dc 0 ac 1 portnum 1 z0 50
+v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+xlna rf_in rf_out vdd vdd_logic 0 iref bias_en precharge bw_lna
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vce_q1 = v(xlna.c1) - v(xlna.e1)
+let vce_q2 = v(xlna.c2) - v(xlna.e2)
+let vce_max_v = vecmax(vce_q1)
+if vecmax(vce_q2) > vce_max_v
+  let vce_max_v = vecmax(vce_q2)
+end
+let ic1_ma = 1e3 * i(xlna.vsense_c1)
+let ic2_ma = 1e3 * i(xlna.vsense_c2)
+let power_mw = 1e3 * (-i(vdd) * v(vdd) - i(vdl) * v(vdd_logic) + i(viref) * v(iref))
+let iref_pin_v = v(iref)
+print vce_q1 vce_q2 vce_max_v ic1_ma ic2_ma power_mw iref_pin_v
+sp lin 600 0.1e9 60e9 0
+wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

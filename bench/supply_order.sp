@@ -1,0 +1,49 @@
+beam-wake supply_order bench: vdd up alone
+* ============================================================================
+* supply_order.sp  vdd first, vdd_logic and reference at 0
+* ============================================================================
+* The level shifters must power up low from vdd alone, and the bias must stay
+* clamped while the reference carries no current.
+
+.include ../models/bw_passives.spice
+.include ../netlist/bw_lna.spice
+.include bw_refsrc.spice
+
+.param vdd_logic=1.2
+
+* ---------------------------------------------------------------- supplies
+* vdd rises in 200 ns. The logic supply and the reference stay off.
+vdd  vdd           0 pwl(0 0 10n 0 210n {vdd})
+vdl  vdd_logic     0 dc 0
+vdlb vdd_logic_buf 0 dc 0
+vref vdd_ref       0 pwl(0 0 10n 0 210n {vdd})
+xref iref_out vdd_ref 0 bw_refsrc iset=0
+viref iref_out iref dc 0
+
+* ---------------------------------------------------------------- logic, unpowered
+ven  en_in  0 dc 0
+vpre pre_in 0 dc 0
+xbuf_en  bias_en   en_in  vdd_logic_buf 0 sg13g2_buf_2
+xbuf_pre precharge pre_in vdd_logic_buf 0 sg13g2_buf_2
+
+* ---------------------------------------------------------------- ports
+rsrc rf_in 0 50
+rload rf_out 0 50
+
+xlna rf_in rf_out vdd vdd_logic 0 iref bias_en precharge bw_lna
+
+.control
+save vdd#branch vdl#branch viref#branch xlna.c1 xlna.e1 xlna.c2 xlna.e2
+tran 1n 2u
+meas tran idd avg i(vdd) from=1.8u to=2u
+meas tran idl avg i(vdl) from=1.8u to=2u
+meas tran iref_pin avg i(viref) from=1.8u to=2u
+let supply_ua = 1e6 * (-idd - idl + iref_pin)
+let vce_peak_v = vecmax(v(xlna.c1) - v(xlna.e1))
+if vecmax(v(xlna.c2) - v(xlna.e2)) > vce_peak_v
+  let vce_peak_v = vecmax(v(xlna.c2) - v(xlna.e2))
+end
+print supply_ua vce_peak_v
+.endc
+
+.end

@@ -1,0 +1,151 @@
+=========================
+beam-wake design review
+=========================
+
+1 Scope
+=======
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases by hand from the kit's
+model cards and reported the faults that they could show. A second reading of
+the plan and the specification added the cases R2-1 and R2-2. The table in
+section 2 gives each fault, its severity, the fix in the design and the test
+or run that covers it. Rows, benches and corners are those of
+signoff/beam_wake.toml.
+
+2 Findings
+==========
+
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Bias filters of 50 ns and a precharge switch of a few hundred ohm leave
+       the base node 130 to 250 mV short at ss_cold when precharge ends, and
+       it settles in 240 to 430 ns, since the helper sources only microamperes.
+     - high
+     - Rf Cf at most 10 ns with Cf the RF return of the base winding. A
+       replica precharge driver that sources and sinks 4 mA or more, through
+       PMOS or transmission-gate switches under Rf/10. Release at 47 ns.
+     - wake row at every corner, wake_mismatch; wake.residual_mv printed
+   * - DR-2
+     - Charge injected by a 50 to 150 ohm PMOS switch opening is 2.6 to
+       5.7 mV at ff_hot, against a band of 0.40 mV at -40 C.
+     - high
+     - A residual budget of 10 mV that decays with the 10 ns filter. The band
+       is taken at each corner's temperature.
+     - wake row, wake.residual_mv
+   * - DR-3
+     - In power-down at ff_hot the helper npn13G2's base floats with 1.65 V on
+       its collector, above its open-base breakdown, and draws tens of
+       microamperes.
+     - high
+     - The helper's base and vb are clamped to vss in power-down, so every
+       npn13G2 has a low-impedance base whenever its Vce can pass 1.3 V.
+     - pd_current row; pd.vce_peak_v printed
+   * - DR-4
+     - Each npn13G2's emitter area has 10 % sigma whatever its Nx, so two
+       single devices give a mirror ratio sigma of 14 %. With self-heating
+       the worst of 20 samples reaches about 16.7 mW.
+     - high
+     - DC emitter degeneration of about 2 Vt in Q1, Q2 and Qref, the stages'
+       bypassed by cap_cmim, brings the ratio sigma to about 5 %.
+     - power_mismatch, vce_max_mismatch at ff_cold, gain_28g_mismatch
+   * - DR-5
+     - ngspice's .sp noise parameters are referred to the circuit
+       temperature, so a model that reads them as they are is 0.47 dB low at
+       ss_hot.
+     - high
+     - The model rescales Fmin - 1 and Rn by T/290, and a passive's noise as
+       (L - 1) T/290. The noise bench refers its figure to a 290 K source.
+     - pytest attenuator cases at 290, 358.15 and 233.15 K; model_nf row
+       (model not built yet)
+   * - DR-6
+     - A bias-loop row that read a device current in an AC run could not
+       fail.
+     - high
+     - The row reads the overshoot of v(vb), a labelled net, to a 5 % iref
+       step with precharge low and high.
+     - bias_loop row at every corner
+   * - DR-7
+     - At ss_hot fT falls from about 210 to 160 GHz and the passband moves
+       down with MIM +10 %, so a gain of 17 dB at tt becomes 11.8 dB at
+       28 GHz.
+     - high
+     - Gain is budgeted at ss_hot, with about 20 dB at tt and the passband
+       centred near 28.5 GHz.
+     - gain_28g and gain_band rows at ss_hot
+   * - DR-8
+     - A collector drop set for 1.27 V at ff leaves 6.5 mV of margin at
+       ff_cold with rppd -10 %, and the helper's Vce is about 1.3 V.
+     - medium
+     - Drops are set at ff_cold for a Vce of about 1.2 V. The helper has its
+       own drop. Gain and noise are checked at ss_cold.
+     - vce_max row, vce_max_mismatch
+   * - DR-9
+     - During a wake at ff a collector stays above 1.3 V until its current
+       passes about 90 % of final, and avalanche reverses the base current.
+     - medium
+     - The 1.3 V row is the enabled steady state. Bases are never open and
+       the precharge driver sinks reversed base current.
+     - wake.vce_peak_v and pd.vce_peak_v printed
+   * - DR-10
+     - With vdd up and vdd_logic or the reference at 0, the level shifters
+       start in a random state and avalanche can turn the stages on.
+     - medium
+     - The level shifters power up low from vdd alone. The bias stays clamped
+       until the iref mirror carries current.
+     - supply_order row (supply current at most 5 uA at every corner)
+   * - DR-11
+     - With the clock stopped, enable low never turns the bias off, and the
+       synchroniser makes the turn-on 10 to 15 ns.
+     - medium
+     - Enable low clears the state register asynchronously. The wake budget
+       carries 17 ns to release.
+     - seq_sim cases with the clock stopped in each state; wake row
+   * - DR-12
+     - Device probes are operating-point values in AC, and extraction
+       renumbers MOS devices.
+     - medium
+     - Collector currents are read through the T2 primary and Ld2 coil
+       models outside the core. Vce and vb are read on labelled nets.
+     - wake, function and sp benches
+   * - DR-13
+     - The CI budget counted about 60 runs where the limits imply about 135.
+     - medium
+     - Every run is counted and each bench's CPU time is recorded.
+     - CPU times in the README
+   * - DR-14
+     - The iref pin's upper estimate of 1.0 V leaves 50 mV below vdd - 0.3 V
+       at ss_cold.
+     - low
+     - The iref pin is kept under 1.0 V.
+     - sp.iref_pin_v printed
+   * - R2-1
+     - The helper loop only sources, so a base node left 10 mV high by
+       precharge discharges through base current alone, at about 0.19 mV/ns
+       on 50 pF, and misses the 2 % band by 100 ns at ff_cold.
+     - high
+     - See section 3.
+     - wake row at every corner
+   * - R2-2
+     - The only configuration is of kind models, so a bw_core with an LVS
+       error or costly base wiring would still pass on its schematic.
+     - high
+     - A configuration of kind analog for bw_core, with the same benches and
+       limits on the extracted netlist, comes with the layout. Until then the
+       layout and that configuration stand in signoff/pending.
+     - signoff/pending rows bw_core-layout and bw_core-analog
+
+3 Bias loop that only sources
+=============================
+
+To be completed with the bias design.

@@ -1,0 +1,117 @@
+# ============================================================================
+# post.py  bench figures from the files each deck writes
+# ============================================================================
+"""Usage: python3 -m model.post BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. Figures are printed as "name = number".
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+
+BAND = (26e9, 30e9)
+CENTRE = 28e9
+SOURCE_OHM = 50.0
+TONE_DBM = -40.0
+
+
+def sp(folder):
+    data = measure.read_table(folder / "sp.dat", ["frequency", "S_1_1", "S_2_1", "S_1_2", "S_2_2"])
+    frequency = data["frequency"].real
+    gain = measure.db20(data["S_2_1"])
+    s11 = measure.db20(data["S_1_1"])
+    mu = measure.mu_factor(data["S_1_1"], data["S_2_1"], data["S_1_2"], data["S_2_2"])
+    return {
+        "gain_28g_db": measure.at_frequency(frequency, gain, CENTRE),
+        "gain_band_db": measure.band_worst(frequency, gain, *BAND, "min")[0],
+        "s11_band_db": measure.band_worst(frequency, s11, *BAND, "max")[0],
+        "s22_band_db": measure.band_worst(frequency, measure.db20(data["S_2_2"]), *BAND, "max")[0],
+        "mu_min": measure.band_worst(frequency, mu, frequency.min(), frequency.max(), "min")[0],
+        "mu_min_ghz": measure.band_worst(frequency, mu, frequency.min(), frequency.max(), "min")[1] / 1e9,
+    }
+
+
+def noise(folder):
+    data = measure.read_table(folder / "noise.dat", ["frequency", "inoise_spectrum"])
+    frequency = data["frequency"].real
+    # ngspice gives noise spectra in V/sqrt(Hz).
+    figure = measure.noise_figure_db(data["inoise_spectrum"].real ** 2, SOURCE_OHM)
+    return {
+        "nf_band_db": measure.band_worst(frequency, figure, *BAND, "max")[0],
+        "nf_28g_db": measure.at_frequency(frequency, figure, CENTRE),
+    }
+
+
+def wake(folder):
+    data = measure.read_table(folder / "wake.dat", ["time", "enable", "ic1", "ic2", "vb1", "vb2", "precharge"])
+    time = data["time"].real
+    logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
+    enabled = measure.crossing_time(time, data["enable"].real, logic / 2)
+    released = measure.crossing_time(time, data["precharge"].real, logic / 2, rising=False, after=enabled)
+    settle = [measure.settle_time(time, data[name].real, enabled, 0.02, 20e-9) for name in ("ic1", "ic2")]
+    residual = []
+    for name in ("vb1", "vb2"):
+        tail = time >= time[-1] - 20e-9
+        final = np.mean(data[name].real[tail])
+        residual.append(abs(np.interp(released, time, data[name].real) - final))
+    return {
+        "settle_ic1_ns": settle[0] * 1e9,
+        "settle_ic2_ns": settle[1] * 1e9,
+        "settle_ns": max(settle) * 1e9,
+        "release_ns": (released - enabled) * 1e9,
+        "residual_mv": max(residual) * 1e3,
+    }
+
+
+def function(folder):
+    data = measure.read_table(folder / "function.dat", ["time", "enable", "ready", "rf_out"])
+    time = data["time"].real
+    logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
+    enabled = measure.crossing_time(time, data["enable"].real, logic / 2)
+    ready = measure.crossing_time(time, data["ready"].real, logic / 2, after=enabled)
+    start = max(ready, time[-1] - 2e-9)
+    output = measure.tone_amplitude(time, data["rf_out"].real, CENTRE, start, time[-1])
+    # Transducer gain: the available source voltage of a matched 50 ohm source is half its EMF.
+    emf = np.sqrt(8 * SOURCE_OHM * 10 ** (TONE_DBM / 10) * 1e-3)
+    return {"ready_ns": (ready - enabled) * 1e9, "tone_gain_db": 20 * np.log10(2 * output / emf)}
+
+
+def bias_loop(folder):
+    figures = {}
+    for case in ("low", "high"):
+        data = measure.read_table(folder / f"bias_loop_{case}.dat", ["time", "step", "vb"])
+        time = data["time"].real
+        step = measure.crossing_time(time, data["step"].real, 0.5)
+        figures[f"overshoot_{case}_pct"] = measure.overshoot_pct(time, data["vb"].real, step, 50e-9)
+    figures["overshoot_pct"] = max(figures.values())
+    return figures
+
+
+BENCHES = {"sp": sp, "noise": noise, "wake": wake, "function": function, "bias_loop": bias_loop}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print(f"error: no run folder {folder}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except measure.DataError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,176 @@
+# ============================================================================
+# test_measure.py  known-answer cases for the bench measurements
+# ============================================================================
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from model import measure, post
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+# ---------------------------------------------------------------- resistive attenuator
+
+def attenuator_added_noise(kelvin, loss=4.0, z0=50.0):
+    """Added noise of a matched T pad, referred to its source, by nodal analysis.
+
+    The source and load resistors are noiseless, as in the noise bench.
+    """
+    ratio = math.sqrt(loss)
+    series = z0 * (ratio - 1) / (ratio + 1)
+    shunt = 2 * z0 * ratio / (ratio**2 - 1)
+    # Nodes: 0 input, 1 middle, 2 output.
+    admittance = np.zeros((3, 3))
+    branches = [(0, None, z0), (0, 1, series), (1, None, shunt), (1, 2, series), (2, None, z0)]
+    for a, b, ohm in branches:
+        admittance[a, a] += 1 / ohm
+        if b is not None:
+            admittance[b, b] += 1 / ohm
+            admittance[a, b] -= 1 / ohm
+            admittance[b, a] -= 1 / ohm
+    impedance = np.linalg.inv(admittance)
+    gain = impedance[2, 0] / z0  # output per volt of source EMF
+    noisy = [(0, 1, series), (1, None, shunt), (1, 2, series)]
+    output = 0.0
+    for a, b, ohm in noisy:
+        transfer = impedance[2, a] - (impedance[2, b] if b is not None else 0.0)
+        output += 4 * measure.BOLTZMANN * kelvin / ohm * transfer**2
+    return output / gain**2
+
+
+# Figures of a factor-4 pad against a 290 K source, as worked in the design review (DR-5).
+@pytest.mark.parametrize("kelvin, expected_db", [(290.0, 6.02), (358.15, 6.73), (233.15, 5.33)])
+def test_attenuator_noise_figure(kelvin, expected_db):
+    figure = measure.noise_figure_db(attenuator_added_noise(kelvin), 50.0)
+    assert figure == pytest.approx(expected_db, abs=0.01)
+    factor = measure.passive_noise_factor(4.0, kelvin)
+    assert 10 * math.log10(factor) == pytest.approx(expected_db, abs=0.01)
+
+
+def test_attenuator_noise_figure_equals_loss_at_290():
+    for loss in (2.0, 4.0, 10.0):
+        figure = measure.noise_figure_db(attenuator_added_noise(290.0, loss), 50.0)
+        assert figure == pytest.approx(10 * math.log10(loss), abs=1e-9)
+
+
+def test_noise_figure_rejects_negative_noise():
+    with pytest.raises(measure.DataError):
+        measure.noise_figure_db([-1e-18], 50.0)
+
+
+# ---------------------------------------------------------------- stability
+
+def shunt_two_port(ohm, z0=50.0):
+    """S-parameters of one resistor across a through line."""
+    normalised = z0 / ohm
+    s11 = -normalised / (2 + normalised)
+    s21 = 2 / (2 + normalised)
+    return s11, s21, s21, s11
+
+
+def test_mu_of_unstable_two_port():
+    # A shunt of -100 ohm: mu = 1/3 by hand.
+    assert measure.mu_factor(*shunt_two_port(-100.0)) == pytest.approx(1 / 3, rel=1e-9)
+
+
+def test_mu_of_matched_attenuator():
+    assert measure.mu_factor(0, 0.5, 0.5, 0) == pytest.approx(4.0)
+
+
+def test_mu_of_known_amplifier():
+    # S11 = S22 = 0.5, S12 = 0.5, S21 = 2: delta = -0.75, mu = 0.75 / 1.875.
+    assert measure.mu_factor(0.5, 2.0, 0.5, 0.5) == pytest.approx(0.4)
+    assert measure.mu_factor(0.5, 0.5, 2.0, 0.5) == pytest.approx(0.4)
+
+
+# ---------------------------------------------------------------- band-worst search
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_worst_both_orders(order):
+    frequency = np.array([25e9, 26e9, 27e9, 28e9, 29e9, 30e9, 31e9])[::order]
+    values = np.array([-1.0, 7.0, 3.0, 9.0, 2.0, 5.0, -4.0])[::order]
+    assert measure.band_worst(frequency, values, 26e9, 30e9, "max") == (9.0, 28e9)
+    assert measure.band_worst(frequency, values, 26e9, 30e9, "min") == (2.0, 29e9)
+
+
+def test_band_worst_needs_both_edges():
+    frequency = [26e9, 27e9, 28e9, 29e9]
+    with pytest.raises(measure.DataError):
+        measure.band_worst(frequency, [1, 2, 3, 4], 26e9, 30e9, "min")
+
+
+# ---------------------------------------------------------------- garbled input
+
+@pytest.mark.parametrize("name", ["sp_garbled.dat", "sp_short_row.dat"])
+def test_garbled_sp_file_fails(name, tmp_path):
+    shutil.copy(CASES / name, tmp_path / "sp.dat")
+    with pytest.raises(measure.DataError):
+        post.sp(tmp_path)
+    assert post.main(["post", "sp", str(tmp_path)]) != 0
+
+
+def test_missing_column_fails(tmp_path):
+    shutil.copy(CASES / "noise_no_column.dat", tmp_path / "noise.dat")
+    assert post.main(["post", "noise", str(tmp_path)]) != 0
+
+
+def test_missing_file_fails(tmp_path):
+    assert post.main(["post", "sp", str(tmp_path)]) != 0
+
+
+# ---------------------------------------------------------------- waveforms
+
+def test_settle_time_of_exponential():
+    tau = 10e-9
+    time = np.linspace(0, 400e-9, 4001)
+    for sign in (1, -1):
+        value = 1 + sign * np.exp(-time / tau)
+        assert measure.settle_time(time, value, 0.0, 0.02, 20e-9) == pytest.approx(tau * math.log(50), rel=0.01)
+
+
+def test_settle_time_counts_from_start():
+    tau = 10e-9
+    time = np.linspace(0, 400e-9, 4001)
+    value = np.where(time < 50e-9, 0.0, 1 - np.exp(-(time - 50e-9) / tau))
+    assert measure.settle_time(time, value, 20e-9, 0.02, 20e-9) == pytest.approx(30e-9 + tau * math.log(50), rel=0.01)
+
+
+def test_crossing_edges():
+    time = np.linspace(0, 10, 11)
+    value = np.array([0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1], dtype=float)
+    assert measure.crossing_time(time, value, 0.5) == pytest.approx(1.5)
+    assert measure.crossing_time(time, value, 0.5, rising=False) == pytest.approx(4.5)
+    assert measure.crossing_time(time, value, 0.5, after=4.0) == pytest.approx(7.5)
+
+
+def test_overshoot_of_second_order_step():
+    zeta, natural = 0.5, 2 * math.pi * 30e6
+    time = np.linspace(0, 600e-9, 20001)
+    step = 100e-9
+    after = np.clip(time - step, 0, None)
+    damped = natural * math.sqrt(1 - zeta**2)
+    response = 1 - np.exp(-zeta * natural * after) * (np.cos(damped * after) + zeta / math.sqrt(1 - zeta**2) * np.sin(damped * after))
+    value = 0.9 + 0.1 * response
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
+    assert measure.overshoot_pct(time, value, step, 50e-9) == pytest.approx(expected, rel=0.02)
+
+
+def test_tone_amplitude_on_uneven_steps():
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate([[0.0, 2e-9], rng.uniform(0, 2e-9, 6000)]))
+    value = 0.3 * np.sin(2 * math.pi * 28e9 * time + 0.4) + 0.05
+    assert measure.tone_amplitude(time, value, 28e9, 0.5e-9, 2e-9) == pytest.approx(0.3, rel=0.01)
+
+
+def test_noise_post_squares_the_spectrum(tmp_path):
+    # A flat added noise of three times the source's: noise factor 4, 6.02 dB.
+    density = math.sqrt(3 * 4 * measure.BOLTZMANN * measure.T0 * 50.0)
+    rows = [f"{26e9 + step * 0.5e9:.6e} {density:.6e}" for step in range(9)]
+    (tmp_path / "noise.dat").write_text("frequency inoise_spectrum\n" + "\n".join(rows) + "\n")
+    figures = post.noise(tmp_path)
+    assert figures["nf_band_db"] == pytest.approx(6.02, abs=0.01)
+    assert figures["nf_28g_db"] == pytest.approx(6.02, abs=0.01)
