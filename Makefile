@@ -18,7 +18,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists spiceinit sim test design clean
 
-all: netlists spiceinit
+all: netlists spiceinit build/seq/bw_seq.vvp
 
 # ---------------------------------------------------------------- netlists
 # xschem comments out the top cell's .subckt and .ends, which are restored so
@@ -36,6 +36,11 @@ build/xschem/%.spice: xschem/%.sch $(XSCHEMRC) | build/xschem
 build/xschem:
 	mkdir -p $@
 
+# ---------------------------------------------------------------- sequencer
+build/seq/bw_seq.vvp: rtl/bw_seq.sv
+	mkdir -p build/seq
+	iverilog -g2012 -o $@ $<
+
 # ---------------------------------------------------------------- plain ngspice
 # Design decks under bench/design run with the kit's start-up file.
 spiceinit: build/spice/.spiceinit
@@ -44,9 +49,12 @@ build/spice/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 	mkdir -p build/spice
 	{ echo 'set num_threads=1'; sed -e 's|\$$PDK_ROOT/\$$PDK|$(KIT)|g' $<; } > $@
 
-design: netlists spiceinit
+# The link named $$root stands in for $$ROOT, which only the sign-off tool
+# replaces, in the sequencer's co-simulation path.
+design: all
 	@for deck in bench/design/*.sp; do \
 	    name=$$(basename $$deck .sp); mkdir -p build/design/$$name; \
+	    ln -sfn $(CURDIR) 'build/design/'$$name'/$$root'; \
 	    ( cd build/design/$$name && SPICE_USERINIT_DIR=$(CURDIR)/build/spice \
 	      ngspice -b $(CURDIR)/$$deck > run.log 2>&1 ) || exit 1; \
 	    grep -E '^[a-z_0-9]+ *= ' build/design/$$name/run.log | sed "s/^/$$name./"; \

@@ -32,17 +32,32 @@ rload rf_out 0 50
 xlna rf_in rf_out vdd vdd_logic 0 iref bias_en precharge bw_lna
 
 .control
-save vdd#branch vdl#branch viref#branch xlna.c1 xlna.e1 xlna.c2 xlna.e2
+save vdd#branch vdl#branch viref#branch xlna.c1 xlna.e1 xlna.c2 xlna.e2 xlna.xcore.xbias.qref_c xlna.xcore.xbias.qref_e xlna.xcore.xbias.helper_c xlna.xcore.xbias.helper_e xlna.xcore.xsettle.replica xlna.xcore.xsettle.replica_e
 tran 1n 2u
 meas tran idd avg i(vdd) from=1.8u to=2u
 meas tran idl avg i(vdl) from=1.8u to=2u
 meas tran iref_pin avg i(viref) from=1.8u to=2u
 let supply_ua = 1e6 * (-idd - idl + iref_pin)
-let vce_peak_v = vecmax(v(xlna.c1) - v(xlna.e1))
-if vecmax(v(xlna.c2) - v(xlna.e2)) > vce_peak_v
-  let vce_peak_v = vecmax(v(xlna.c2) - v(xlna.e2))
+let vce_q1 = vecmax(v(xlna.c1) - v(xlna.e1))
+let vce_q2 = vecmax(v(xlna.c2) - v(xlna.e2))
+let vce_qref = vecmax(v(xlna.xcore.xbias.qref_c) - v(xlna.xcore.xbias.qref_e))
+let vce_helper = vecmax(v(xlna.xcore.xbias.helper_c) - v(xlna.xcore.xbias.helper_e))
+let vce_replica = vecmax(v(xlna.xcore.xsettle.replica) - v(xlna.xcore.xsettle.replica_e))
+let vce_peak_v = vce_q1
+if vce_q2 > vce_peak_v
+  let vce_peak_v = vce_q2
 end
-print supply_ua vce_peak_v
+if vce_qref > vce_peak_v
+  let vce_peak_v = vce_qref
+end
+if vce_helper > vce_peak_v
+  let vce_peak_v = vce_helper
+end
+if vce_replica > vce_peak_v
+  let vce_peak_v = vce_replica
+end
+print vce_q1 vce_q2 vce_qref vce_helper vce_replica vce_peak_v
+print supply_ua
 .endc
 
 .end

@@ -33,17 +33,30 @@ xlna rf_in rf_out vdd vdd_logic 0 iref bias_en precharge bw_lna
 set wr_singlescale
 set wr_vecnames
 op
-let vce_q1 = v(xlna.c1) - v(xlna.e1)
-let vce_q2 = v(xlna.c2) - v(xlna.e2)
-let vce_max_v = vecmax(vce_q1)
-if vecmax(vce_q2) > vce_max_v
-  let vce_max_v = vecmax(vce_q2)
+let vce_q1 = vecmax(v(xlna.c1) - v(xlna.e1))
+let vce_q2 = vecmax(v(xlna.c2) - v(xlna.e2))
+let vce_qref = vecmax(v(xlna.xcore.xbias.qref_c) - v(xlna.xcore.xbias.qref_e))
+let vce_helper = vecmax(v(xlna.xcore.xbias.helper_c) - v(xlna.xcore.xbias.helper_e))
+let vce_replica = vecmax(v(xlna.xcore.xsettle.replica) - v(xlna.xcore.xsettle.replica_e))
+let vce_max_v = vce_q1
+if vce_q2 > vce_max_v
+  let vce_max_v = vce_q2
 end
-let ic1_ma = 1e3 * i(xlna.vsense_c1)
-let ic2_ma = 1e3 * i(xlna.vsense_c2)
+if vce_qref > vce_max_v
+  let vce_max_v = vce_qref
+end
+if vce_helper > vce_max_v
+  let vce_max_v = vce_helper
+end
+if vce_replica > vce_max_v
+  let vce_max_v = vce_replica
+end
+print vce_q1 vce_q2 vce_qref vce_helper vce_replica vce_max_v
+let ic1_ma = -1e3 * i(l.xlna.xt2.lpri)
+let ic2_ma = -1e3 * i(l.xlna.xld2.lcoil)
 let power_mw = 1e3 * (-i(vdd) * v(vdd) - i(vdl) * v(vdd_logic) + i(viref) * v(iref))
 let iref_pin_v = v(iref)
-print vce_q1 vce_q2 vce_max_v ic1_ma ic2_ma power_mw iref_pin_v
+print ic1_ma ic2_ma power_mw iref_pin_v
 sp lin 600 0.1e9 60e9 0
 wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc

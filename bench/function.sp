@@ -1,0 +1,53 @@
+beam-wake function bench: wake, ready, then a 28 GHz tone
+* ============================================================================
+* function.sp  whole macro wakes and amplifies a -40 dBm tone
+* ============================================================================
+* The tone runs from the start. Its gain is fitted over the last 2 ns, after
+* ready and after the bias has settled.
+
+.include ../models/bw_passives.spice
+.include ../netlist/bw_lna.spice
+.include bw_refsrc.spice
+.include seq_drive.spice
+
+.param vdd_logic=1.2
+.param t_enable=5n
+.param tone_emf={2*sqrt(2*50*1e-7)}
+
+* ---------------------------------------------------------------- supplies
+vdd  vdd       0 dc {vdd}
+vdl  vdd_logic 0 dc {vdd_logic}
+vdlb vdd_logic_buf 0 dc {vdd_logic}
+vref vdd_ref   0 dc {vdd}
+xref iref vdd_ref 0 bw_refsrc iset=50u
+
+* ---------------------------------------------------------------- clock, reset, enable
+vclock  clock_source 0 pulse(0 {vdd_logic} 2.45n 100p 100p 2.4n 5n)
+rclock  clock_source clk 1k
+cclock  clk 0 10f
+vreset  reset_source 0 pwl(0 0 4n 0 4.2n {vdd_logic})
+rreset  reset_source rst_n 1k
+creset  rst_n 0 10f
+* Enable crosses mid-rail just after a clock edge, the slowest phase.
+venable enable_source 0 pwl(0 0 {t_enable+2.45n} 0 {t_enable+2.65n} {vdd_logic})
+renable enable_source enable 1k
+cenable enable 0 10f
+
+xseq enable clk rst_n bias_en precharge ready vdd_logic_buf 0 bw_seq_drive
+
+* ---------------------------------------------------------------- -40 dBm source, 50 ohm load
+vtone tone 0 sin(0 {tone_emf} 28e9)
+rsrc  tone rf_in 50
+rload rf_out 0 50
+
+xlna rf_in rf_out vdd vdd_logic 0 iref bias_en precharge bw_lna
+
+.control
+set wr_singlescale
+set wr_vecnames
+save enable ready rf_out
+tran 0.5p 112n 0 1p
+wrdata function.dat enable ready rf_out
+.endc
+
+.end
