@@ -54,17 +54,18 @@ def wake(folder):
     enabled = measure.crossing_time(time, data["enable"].real, logic / 2)
     released = measure.crossing_time(time, data["precharge"].real, logic / 2, rising=False, after=enabled)
     settle = [measure.settle_time(time, data[name].real, enabled, 0.02, 20e-9) for name in ("ic1", "ic2")]
-    residual = []
-    for name in ("vb1", "vb2"):
-        tail = time >= time[-1] - 20e-9
-        final = np.mean(data[name].real[tail])
-        residual.append(abs(np.interp(released, time, data[name].real) - final))
+    # Residuals are signed, since a node left high can only discharge through
+    # the bleed and base currents, while one left low is driven by the loop.
+    tail = time >= time[-1] - 20e-9
+    residual = {name: np.interp(released, time, data[name].real) - np.mean(data[name].real[tail]) for name in ("vb1", "vb2")}
     return {
         "settle_ic1_ns": settle[0] * 1e9,
         "settle_ic2_ns": settle[1] * 1e9,
         "settle_ns": max(settle) * 1e9,
         "release_ns": (released - enabled) * 1e9,
-        "residual_mv": max(residual) * 1e3,
+        "residual_vb1_mv": residual["vb1"] * 1e3,
+        "residual_vb2_mv": residual["vb2"] * 1e3,
+        "residual_mv": max(abs(value) for value in residual.values()) * 1e3,
     }
 
 

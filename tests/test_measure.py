@@ -174,3 +174,42 @@ def test_noise_post_squares_the_spectrum(tmp_path):
     figures = post.noise(tmp_path)
     assert figures["nf_band_db"] == pytest.approx(6.02, abs=0.01)
     assert figures["nf_28g_db"] == pytest.approx(6.02, abs=0.01)
+
+
+def test_wake_post_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD_LOGIC", "1.2")
+    time = np.linspace(0, 420e-9, 42001)
+    after = np.clip(time - 20e-9, 0, None)
+    enable = np.where(time >= 20e-9, 1.2, 0.0)
+    precharge = np.where((time >= 20e-9) & (time < 65e-9), 1.2, 0.0)
+    ic1 = 3.2e-3 * (1 - np.exp(-after / 10e-9))
+    ic2 = 4.0e-3 * (1 - np.exp(-after / 5e-9))
+    # vb1 is 4 mV high at release and vb2 2 mV low, both decaying.
+    since = np.clip(time - 65e-9, 0, None)
+    vb1 = 0.92 + 4e-3 * np.exp(-since / 10e-9)
+    vb2 = 0.93 - 2e-3 * np.exp(-since / 10e-9)
+    table = np.column_stack([time, enable, ic1, ic2, vb1, vb2, precharge])
+    header = "time enable ic1 ic2 vb1 vb2 precharge"
+    np.savetxt(tmp_path / "wake.dat", table, header=header, comments="")
+    figures = post.wake(tmp_path)
+    assert figures["settle_ic1_ns"] == pytest.approx(10 * math.log(50), rel=0.01)
+    assert figures["settle_ic2_ns"] == pytest.approx(5 * math.log(50), rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(10 * math.log(50), rel=0.01)
+    assert figures["release_ns"] == pytest.approx(45, abs=0.02)
+    assert figures["residual_vb1_mv"] == pytest.approx(4.0, rel=0.01)
+    assert figures["residual_vb2_mv"] == pytest.approx(-2.0, rel=0.01)
+    assert figures["residual_mv"] == pytest.approx(4.0, rel=0.01)
+
+
+def test_function_post_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD_LOGIC", "1.2")
+    time = np.arange(0, 20e-9, 0.5e-12)
+    enable = np.where(time >= 2e-9, 1.2, 0.0)
+    ready = np.where(time >= 12e-9, 1.2, 0.0)
+    # A -40 dBm source has an EMF of 6.32 mV; 20 dB of transducer gain gives 31.6 mV.
+    output = 10 * math.sqrt(8 * 50 * 1e-7) / 2 * np.sin(2 * math.pi * 28e9 * time)
+    np.savetxt(tmp_path / "function.dat", np.column_stack([time, enable, ready, output]),
+               header="time enable ready rf_out", comments="")
+    figures = post.function(tmp_path)
+    assert figures["tone_gain_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["ready_ns"] == pytest.approx(10.0, abs=0.01)
