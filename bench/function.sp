@@ -2,8 +2,9 @@ beam-wake function bench: wake, ready, then a 28 GHz tone
 * ============================================================================
 * function.sp  whole macro wakes and amplifies a -40 dBm tone
 * ============================================================================
-* The tone runs from the start. Its gain is fitted over the last 2 ns, after
-* ready and after the bias has settled.
+* The tone starts at 80 ns, after ready, at a zero crossing. Its gain is
+* fitted over the last 2 ns. The step limit is that of the wake bench, and
+* the tone sets finer steps through the truncation error.
 
 .include ../models/bw_passives.spice
 .include ../netlist/bw_lna.spice
@@ -12,6 +13,7 @@ beam-wake function bench: wake, ready, then a 28 GHz tone
 
 .param vdd_logic=1.2
 .param t_enable=5n
+.param t_tone=80n
 .param tone_emf={2*sqrt(2*50*1e-7)}
 
 * ---------------------------------------------------------------- supplies
@@ -36,7 +38,7 @@ cenable enable 0 10f
 xseq enable clk rst_n bias_en precharge ready vdd_logic_buf 0 bw_seq_drive
 
 * ---------------------------------------------------------------- -40 dBm source, 50 ohm load
-vtone tone 0 sin(0 {tone_emf} 28e9)
+vtone tone 0 sin(0 {tone_emf} 28e9 {t_tone})
 rsrc  tone rf_in 50
 rload rf_out 0 50
 
@@ -46,7 +48,7 @@ xlna rf_in rf_out vdd vdd_logic 0 iref bias_en precharge bw_lna
 set wr_singlescale
 set wr_vecnames
 save enable ready rf_out
-tran 0.5p 112n 0 1p
+tran 10p 112n
 wrdata function.dat enable ready rf_out
 .endc
 

@@ -3,7 +3,9 @@ beam-wake pd bench: power-down supply current, reference off
 * pd.sp  power-down current and Vce of every npn13G2
 * ============================================================================
 * Idle currents are read at the end of a transient, not from an operating
-* point, because a failed operating point leaves latches undecided.
+* point, because a failed operating point leaves latches undecided. vdd ramps
+* up from 0, since an operating point with every npn13G2 off does not
+* converge at -40 C.
 
 .include ../models/bw_passives.spice
 .include ../netlist/bw_lna.spice
@@ -12,10 +14,10 @@ beam-wake pd bench: power-down supply current, reference off
 .param vdd_logic=1.2
 
 * ---------------------------------------------------------------- supplies
-vdd  vdd       0 dc {vdd}
+vdd  vdd       0 pwl(0 0 10n 0 210n {vdd})
 vdl  vdd_logic 0 dc {vdd_logic}
 vdlb vdd_logic_buf 0 dc {vdd_logic}
-vref vdd_ref   0 dc {vdd}
+vref vdd_ref   0 pwl(0 0 10n 0 210n {vdd})
 xref iref_out vdd_ref 0 bw_refsrc iset=0
 viref iref_out iref dc 0
 

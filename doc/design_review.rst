@@ -134,8 +134,10 @@ The findings are listed in the following table.
        precharge discharges through base current alone, at about 0.19 mV/ns
        on 50 pF, and misses the 2 % band by 100 ns at ff_cold.
      - high
-     - See section 3.
-     - wake row at every corner
+     - A bleed of 100 uA from vb to vss, off in power-down, designed into
+       the loop (section 3). Residuals are printed with their sign.
+     - wake row at every corner, wake_mismatch_ff_cold (own row);
+       wake.residual_vb1_mv and wake.residual_vb2_mv printed
    * - R2-2
      - The only configuration is of kind models, so a bw_core with an LVS
        error or costly base wiring would still pass on its schematic.
@@ -148,4 +150,16 @@ The findings are listed in the following table.
 3 Bias loop that only sources
 =============================
 
-To be completed with the bias design.
+Two further units of the iref mirror (100 uA) sink current from vb whenever
+the bias is enabled, so the loop can pull vb down as well as up. Their drain
+switches open in power-down, so they draw nothing there. Without the bleed the
+loop's step response overshot by 27 to 44 % (bias_wake design deck, tt,
+ss_cold and ff_hot, schematic), over the 20 % limit, and settling was 1 to
+4 ns slower. With it the bias_loop bench prints an overshoot of 4.7 to 8.1 %
+at the five corners (schematic).
+
+The case is kept as the project's own row wake_mismatch_ff_cold, which runs
+the wake bench on 20 mismatch samples at ff_cold, where avalanche cancels part
+of the base current. The wake bench prints the residual of vb1 and vb2 at the
+release of precharge with its sign, so a high and a low residual are seen
+apart.

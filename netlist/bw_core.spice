@@ -16,7 +16,7 @@ xls_en  bias_en   en  enb  vdd vdd_logic vss bw_lshift
 xls_pre precharge pre preb vdd vdd_logic vss bw_lshift
 
 * ---------------------------------------------------------------- bias and precharge
-xbias   iref en enb vb vb1 vb2 vbp vdd vss bw_bias
-xsettle pre preb en vb vb1 vb2 vbp vdd vss bw_settle
+xbias   iref en enb pre vb vb1 vb2 vdd vss bw_bias
+xsettle pre preb en iref vb vb1 vb2 vdd vss bw_settle
 
 .ends bw_core

@@ -10,12 +10,12 @@ bw_bias.sch  beta-helper bias generator with power-down
 C {iopin.sym} -400 -280 0 0 {name=p1 lab=iref}
 C {iopin.sym} -400 -250 0 0 {name=p2 lab=en}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=enb}
+C {iopin.sym} -400 -205 0 0 {name=p9 lab=pre}
 C {iopin.sym} -400 -190 0 0 {name=p4 lab=vb}
 C {iopin.sym} -400 -160 0 0 {name=p5 lab=vb1}
 C {iopin.sym} -400 -130 0 0 {name=p6 lab=vb2}
-C {iopin.sym} -400 -100 0 0 {name=p7 lab=vbp}
-C {iopin.sym} -400 -70 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 -40 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 -100 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 -70 0 0 {name=p8 lab=vss}
 T {---------------- reference input} -100 -120 0 0 0.45 0.45 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
@@ -249,6 +249,12 @@ C {lab_pin.sym} 740 3720 0 0 {name=l146 lab=enb}
 C {lab_pin.sym} 780 3750 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 780 3720 0 1 {name=l148 lab=vss}
 T {helper base clamp, power-down} 700 3775 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 3720 0 0 {name=MNC5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 3690 0 1 {name=l901 lab=qref_c}
+C {lab_pin.sym} 1500 3720 0 0 {name=l902 lab=pre}
+C {lab_pin.sym} 1540 3750 0 1 {name=l903 lab=vss}
+C {lab_pin.sym} 1540 3720 0 1 {name=l904 lab=vss}
+T {holds the loop while the replica drives} 1460 3775 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 3720 0 0 {name=MNC4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 3690 0 1 {name=l149 lab=qref_c}
 C {lab_pin.sym} 1120 3720 0 0 {name=l150 lab=noref}

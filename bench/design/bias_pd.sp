@@ -32,8 +32,8 @@ vpre      precharge 0  0
 * ---------------------------------------------------------------- bias blocks
 xls_en    bias_en   en  enb  vdd vdd_logic 0 bw_lshift
 xls_pre   precharge pre preb vdd vdd_logic 0 bw_lshift
-xbias     iref en enb vb vb1 vb2 vbp vdd 0 bw_bias
-xsettle   pre preb en vb vb1 vb2 vbp vdd 0 bw_settle
+xbias     iref en enb pre vb vb1 vb2 vdd 0 bw_bias
+xsettle   pre preb en iref vb vb1 vb2 vdd 0 bw_settle
 
 * ---------------------------------------------------------------- stage stand-ins
 xlb1      vb1 b1 bw_coil l=300p

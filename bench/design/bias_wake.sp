@@ -46,8 +46,8 @@ vpre      precharge 0  pwl(0 0 {t_pre} 0 {t_pre + edge} {vlogic}
 * ---------------------------------------------------------------- bias blocks
 xls_en    bias_en   en  enb  vdd vdd_logic 0 bw_lshift
 xls_pre   precharge pre preb vdd vdd_logic 0 bw_lshift
-xbias     iref en enb vb vb1 vb2 vbp vdd 0 bw_bias
-xsettle   pre preb en vb vb1 vb2 vbp vdd 0 bw_settle
+xbias     iref en enb pre vb vb1 vb2 vdd 0 bw_bias
+xsettle   pre preb en iref vb vb1 vb2 vdd 0 bw_settle
 
 * ---------------------------------------------------------------- stage stand-ins
 * Each stage is a real npn13G2 of the stage size with its own emitter resistor

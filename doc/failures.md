@@ -1,21 +1,103 @@
 # beam-wake design failures
 
-Each note gives what failed, its cause and the fix.
+Each note gives what failed, its cause and the fix. Figures are from the schematic.
 
-## 1 Sequencer
+## 1 RF stages
 
-### 1.1 Precharge of half length in co-simulation
+### 1.1 Stage 2 alone unstable
+
+With Le2 of 100 pH and Ld2 of 400 pH, stage 2 alone had |S11| above 1 from 4 to 20 GHz (mu about -1). The inductive collector load below the band acts on Cbc and gives a negative input conductance. The coils were searched with the mu of all four sub-two-ports in the objective, which gave Le2/Ld2 of about 0.6, and a 680 ohm rppd from rf_out to vss holds mu above 1 at low frequency.
+
+### 1.2 Stage 1 alone at the edge of stability
+
+Stage 1 alone sat at mu 0.998 to 1.0 from 0.1 to 22 GHz, because its only load is a nearly lossless collector winding. RP1 (1.5 kohm rppd across the T2 primary) brings it to 1.05, for about 1 dB of gain and 0.1 dB of noise figure.
+
+### 1.3 S11 lost on the real schematic
+
+S11 fell to -8.5 dB at ff_cold when the exploration netlist was replaced by the schematics (rppd parasitics, the rf_in wire load). T1 and Cin were tuned again on the schematics at four corners. A first retune reached -23 dB but raised the noise figure to 3.1 dB, so S11 was no longer rewarded below -13 dB.
+
+### 1.4 Stage currents 10 to 14 % low
+
+With the real bias the collector currents were 2.74 and 3.61 mA. The coils' series resistance adds to the emitter degeneration at DC (3.5 ohm in the T1 emitter winding, 1.3 ohm in Le2). RE1 and RE2 were reduced to 12.6 and 11.7 ohm, so the totals stay at 16 and 13 ohm, and the drops were raised to hold Vce.
+
+### 1.5 Passband low and noise match partial
+
+The gain peaks near 25.5 GHz at tt rather than 28.5 GHz, and T2 presents 58 + j73 ohm rather than Zopt2 of 91 + j92 ohm. A retune that flattened the band moved the presented impedance to 30 + j62 ohm, where stage 2 is noisier than with a conjugate match. One that kept the noise match needed Ld2 of 400 pH, which makes stage 2 alone unstable. Neither was kept. The gain at 30 GHz is still above 15 dB at ss_hot.
+
+## 2 Bias, level shifter and precharge
+
+### 2.1 Replica source without a reference
+
+A PMOS source driven only from the logic would vary about 30 % over corners and move the replica voltage by about 20 mV. The replica source is mirrored from iref.
+
+### 2.2 Weak hv PMOS at ss_cold
+
+A 100u/1u sg13_hv_pmos needs 1.23 V of Vsg for 400 uA at ss_cold. The reference PMOS devices are 200u/0.5u units.
+
+### 2.3 PMOS switch resistance
+
+A PMOS switch with its n-well on vdd is 2 to 5 times more resistive than one with the n-well on the replica node. The switches have their wells on the replica node.
+
+### 2.4 Charge injection at release
+
+A 1 ns switch gate edge injected 33 to 37 mV. The switch gate now rises in about 4 ns, so the charge returns to the replica, and dummy switches of a third of each switch's width cancel the rest (no dummy gave +17 mV, half width -8 mV, a quarter +4.5 mV).
+
+### 2.5 Multiplier units switched at their sources
+
+With source switches, the unit sources floated to 0.63 V in power-down, and at enable the iref line dropped 120 mV, which only 50 uA could restore. The switches are in the drains.
+
+### 2.6 Loop overshoot at a 30 MHz crossover
+
+A crossover near 30 MHz (compensation of 5 to 7 pF) gave 19 to 32 % overshoot with precharge low. Below the zero of Rf Cf, vb acts as a second integrator. The compensation is 2.4 pF and the crossover is about 95 MHz, with 5 to 7 % overshoot.
+
+### 2.7 Loop that only sources
+
+Without the 100 uA bleed from vb, overshoot was 27 to 44 %. The bleed is kept (design review case R2-1).
+
+### 2.8 Level shifter without vdd_logic
+
+With vdd_logic at 0 one latch node floated, and outb sat at 0.52 V at ss_cold. An NMOS cross-couple holds the latch from vdd alone. Its fall delay at ss_cold was then 3.5 ns, and a wider input inverter and output NMOS brought it to 2.4 ns.
+
+### 2.9 Filter capacitor above the kit's PCell range
+
+One 20 pF cap_cmim exceeds the 8 pF that the kit's PCell draws. Each filter capacitor is three devices of 66.5 um.
+
+### 2.10 Replica source left on while enabled
+
+The replica source ran from bias_en until precharge had been seen. In an operating point with precharge never asserted it stayed on, so the sp bench read 16.6 mW at tt. A macro enabled without a precharge pulse would burn it for good. The replica source is now on only while precharge and bias_en are both high.
+
+### 2.11 Precharge that did not precharge
+
+The replica source gate followed vbp, which starts at vdd in power-down and is slewed by 400 uA, so the source stayed off for 15 to 20 ns after enable. When the PMOS switches closed, their gate edge pulled the unpowered replica node to -0.85 V. vb1 was still 0.08 V 35 ns after enable at ss_cold, and the helper loop slewed the bias alone with QH in hard saturation, where ngspice stopped with a time step too small at ss_cold and ss_hot. The replica source now has its own diode fed from 20 iref units during precharge, and is on 3 to 5 ns after enable. NMOS switches beside the PMOS ones charge vb1 and vb2 from 0 V. After release the 1 mA is steered into a dummy diode rather than switched off, because switching it off knocked iref down 34 mV and dipped both collector currents by 17 %. The wake bench now settles in 62 to 80 ns at the five corners.
+
+### 2.12 Helper still saturates at wake
+
+QH still saturates for about 10 ns at wake (Vce about 0.06 V at ss_cold), because Qref stays off until vb nears its final value and MP2's 400 uA then flows into QH's base. A clamp from qref_c to vb let the function bench pass at tt but failed the wake bench at ss_cold. The saturation is open and listed in signoff/pending.
+
+## 3 Sequencer
+
+### 3.1 Precharge of half length in co-simulation
 
 The first co-simulation held precharge for 15 ns, not 30 ns. The adc_bridge had a band between in_low and in_high, so each clock edge passed through X, and Icarus counts 0 to X and X to 1 as two rising edges. The bridge threshold is now one level, vdd_logic/2.
 
-### 1.2 Extra nanosecond on every output
+### 3.2 Extra nanosecond on every output
 
 d_cosim and the XSPICE bridges default to 1 ns delays. The d_cosim delay is set to 100 ps and the bridge delays and edges are set explicitly.
 
-### 1.3 Outputs unknown after reset in Icarus
+### 3.3 Outputs unknown after reset in Icarus
 
 With enable held low from time zero, the synchroniser's clear (rst_n and enable) never fell, so a reset pulse cleared nothing and two outputs stayed unknown. The state register's clear is now rst_n and enable_sync, so rst_n reaches the outputs directly.
 
-### 1.4 A missing .vvp passes almost silently
+### 3.4 A missing .vvp passes almost silently
 
 ngspice lowers the case of the sim_args path, and a missing file gives only a warning while the outputs stay low. The file name is all lower case, the sign-off tool links the file into each run folder, and the benches' measures fail when the sequencer does not run.
+
+## 4 Benches
+
+### 4.1 Noise figure off by a square
+
+ngspice gives noise spectra in V/sqrt(Hz). The noise post script squares inoise_spectrum before dividing by 4 k 290 Rs, and a pytest case with a known flat noise density checks it.
+
+### 4.2 Function bench stopped during the wake
+
+With the tone running from the start and a 1 ps step limit, ngspice stopped at a clock edge during the wake, with QH saturated (see 2.12). As planned, the tone now starts after ready, at 80 ns, and no step limit is set, so the wake runs with the wake bench's time steps.
