@@ -32,9 +32,12 @@ The findings are listed in the following table.
        the base node 130 to 250 mV short at ss_cold when precharge ends, and
        it settles in 240 to 430 ns, since the helper sources only microamperes.
      - high
-     - Rf Cf at most 10 ns with Cf the RF return of the base winding. A
-       replica precharge driver that sources and sinks 4 mA or more, through
-       PMOS or transmission-gate switches under Rf/10. Release at 47 ns.
+     - Rf Cf of 8 and 6.4 ns, with Cf the RF return of the base winding. A
+       replica driver (npn13G2 Nx=10 with its 2 Vt emitter resistor) fed
+       with about 4 mA from its own mirror during precharge, through PMOS
+       switches with NMOS switches beside them for the first part of the
+       swing. The helper loop is held while the replica drives. Release at
+       45 ns.
      - wake row at every corner, wake_mismatch; wake.residual_mv printed
    * - DR-2
      - Charge injected by a 50 to 150 ohm PMOS switch opening is 2.6 to
@@ -155,8 +158,9 @@ the bias is enabled, so the loop can pull vb down as well as up. Their drain
 switches open in power-down, so they draw nothing there. Without the bleed the
 loop's step response overshot by 27 to 44 % (bias_wake design deck, tt,
 ss_cold and ff_hot, schematic), over the 20 % limit, and settling was 1 to
-4 ns slower. With it the bias_loop bench prints an overshoot of 4.7 to 8.1 %
-at the five corners (schematic).
+4 ns slower. With it, and with the loop held while the replica drives, the
+bias_loop bench gives an overdamped response, with an overshoot under 0.01 %
+at the five corners (signoff run, schematic).
 
 The case is kept as the project's own row wake_mismatch_ff_cold, which runs
 the wake bench on 20 mismatch samples at ff_cold, where avalanche cancels part

@@ -70,9 +70,9 @@ The replica source ran from bias_en until precharge had been seen. In an operati
 
 The replica source gate followed vbp, which starts at vdd in power-down and is slewed by 400 uA, so the source stayed off for 15 to 20 ns after enable. When the PMOS switches closed, their gate edge pulled the unpowered replica node to -0.85 V. vb1 was still 0.08 V 35 ns after enable at ss_cold, and the helper loop slewed the bias alone with QH in hard saturation, where ngspice stopped with a time step too small at ss_cold and ss_hot. The replica source now has its own diode fed from 20 iref units during precharge, and is on 3 to 5 ns after enable. NMOS switches beside the PMOS ones charge vb1 and vb2 from 0 V. After release the 1 mA is steered into a dummy diode rather than switched off, because switching it off knocked iref down 34 mV and dipped both collector currents by 17 %. The wake bench now settles in 62 to 80 ns at the five corners.
 
-### 2.12 Helper still saturates at wake
+### 2.12 Helper saturated at wake
 
-QH still saturates for about 10 ns at wake (Vce about 0.06 V at ss_cold), because Qref stays off until vb nears its final value and MP2's 400 uA then flows into QH's base. A clamp from qref_c to vb let the function bench pass at tt but failed the wake bench at ss_cold. The saturation is open and listed in signoff/pending.
+With the precharge working, QH still saturated for about 10 ns at wake (Vce about 0.06 V at ss_cold), because Qref stays off until vb nears its final value and MP2's 400 uA then flows into QH's base. ngspice stopped in that state at ss_hot in the function bench. A clamp from qref_c to vb let the function bench pass at tt but failed the wake bench at ss_cold. The loop is now held while precharge is high: MNC5 clamps qref_c to vss, so QH is off and the replica alone sets the bias nodes. At release Qref is already at its current and the loop takes over without slewing. The wake bench settles in 73 to 82 ns at the five corners (schematic), and the function bench runs at all five.
 
 ## 3 Sequencer
 
@@ -100,4 +100,8 @@ ngspice gives noise spectra in V/sqrt(Hz). The noise post script squares inoise_
 
 ### 4.2 Function bench stopped during the wake
 
-With the tone running from the start and a 1 ps step limit, ngspice stopped at a clock edge during the wake, with QH saturated (see 2.12). As planned, the tone now starts after ready, at 80 ns, and no step limit is set, so the wake runs with the wake bench's time steps.
+With the tone running from the start and a 1 ps step limit, ngspice stopped at a clock edge during the wake, with QH saturated (see 2.12). As planned, the tone now starts after ready, at 80 ns, and the step limit is the wake bench's 10 ps, so the tone alone sets finer steps through the truncation error.
+
+### 4.3 Power-down operating point at -40 C
+
+With every npn13G2 off, the operating point of the pd bench did not converge at ss_cold and ff_cold. The bench now ramps vdd up from 0 in 200 ns, as the supply_order bench does, and reads the current at the end of a 2 us transient.
