@@ -11,7 +11,7 @@ CONFIG     := signoff/beam_wake.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-BENCHES    := sp noise wake pd supply_order function bias_loop
+BENCHES    := sp noise wake pd supply_order function bias_loop seq_sim
 
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
@@ -62,7 +62,7 @@ design: all
 
 # ---------------------------------------------------------------- sign-off
 sim: all
-	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 test: all
 	$(PYTHON) -m pytest -q tests

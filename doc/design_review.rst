@@ -60,7 +60,8 @@ The findings are listed in the following table.
        the worst of 20 samples reaches about 16.7 mW.
      - high
      - DC emitter degeneration of about 2 Vt in Q1, Q2 and Qref, the stages'
-       bypassed by cap_cmim, brings the ratio sigma to about 5 %.
+       bypassed by cap_cmim, brings the sigma of the collector currents to
+       6.3 and 6.5 % (sp bench, 20 samples at tt, schematic).
      - power_mismatch, vce_max_mismatch at ff_cold, gain_28g_mismatch
    * - DR-5
      - ngspice's .sp noise parameters are referred to the circuit
