@@ -4,6 +4,8 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 ## 1 RF stages
 
+The figures of this section come from the design decks stage_chain, stage_mu and stage_zopt2 with the ideal stand-in bias, at the corners named, except those of 1.4, which come from the sp bench at tt.
+
 ### 1.1 Stage 2 alone unstable
 
 With Le2 of 100 pH and Ld2 of 400 pH, stage 2 alone had |S11| above 1 from 4 to 20 GHz (mu about -1). The inductive collector load below the band acts on Cbc and gives a negative input conductance. The coils were searched with the mu of all four sub-two-ports in the objective, which gave Le2/Ld2 of about 0.6, and a 680 ohm rppd from rf_out to vss holds mu above 1 at low frequency.
@@ -25,6 +27,8 @@ With the real bias the collector currents were 2.74 and 3.61 mA. The coils' seri
 The gain peaks near 25.5 GHz at tt rather than 28.5 GHz, and T2 presents 58 + j73 ohm rather than Zopt2 of 91 + j92 ohm. A retune that flattened the band moved the presented impedance to 30 + j62 ohm, where stage 2 is noisier than with a conjugate match. One that kept the noise match needed Ld2 of 400 pH, which makes stage 2 alone unstable. Neither was kept. The gain at 30 GHz is still above 15 dB at ss_hot.
 
 ## 2 Bias, level shifter and precharge
+
+The figures of 2.1 to 2.9 come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. Those of 2.10 to 2.12 come from the sp, wake and function benches run through `signoff sim`.
 
 ### 2.1 Replica source without a reference
 
@@ -75,6 +79,8 @@ The replica source gate followed vbp, which starts at vdd in power-down and is s
 With the precharge working, QH still saturated for about 10 ns at wake (Vce about 0.06 V at ss_cold), because Qref stays off until vb nears its final value and MP2's 400 uA then flows into QH's base. ngspice stopped in that state at ss_hot in the function bench. A clamp from qref_c to vb let the function bench pass at tt but failed the wake bench at ss_cold. The loop is now held while precharge is high: MNC5 clamps qref_c to vss, so QH is off and the replica alone sets the bias nodes. At release Qref is already at its current and the loop takes over without slewing. The wake bench settles in 73 to 82 ns at the five corners (schematic), and the function bench runs at all five.
 
 ## 3 Sequencer
+
+The figures of this section come from the seq_cosim design deck at tt and from the Icarus testbench.
 
 ### 3.1 Precharge of half length in co-simulation
 
