@@ -8,6 +8,7 @@ XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
 SIGNOFF    ?= signoff
 CONFIG     := signoff/beam_wake.toml
+CONFIGS    := signoff/beam_wake.toml signoff/bw_core.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
@@ -64,9 +65,10 @@ design: all
 sim: all
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
+# Every configuration runs, and the target fails if any of them failed.
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ beam-wake bias_loop bench: helper loop step response
 * The loop is stepped twice, with precharge low and then high. vb is a labelled
 * net of bw_core, so the same probe reads it after extraction.
 
-.include ../models/bw_passives.spice
+.include ../netlist/bw_passives.spice
 .include ../netlist/bw_lna.spice
 
 .param vdd_logic=1.2

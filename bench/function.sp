@@ -6,7 +6,7 @@ beam-wake function bench: wake, ready, then a 28 GHz tone
 * fitted over the last 2 ns. The step limit is that of the wake bench, and
 * the tone sets finer steps through the truncation error.
 
-.include ../models/bw_passives.spice
+.include ../netlist/bw_passives.spice
 .include ../netlist/bw_lna.spice
 .include bw_refsrc.spice
 .include seq_drive.spice

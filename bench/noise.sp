@@ -6,7 +6,7 @@ beam-wake noise bench: noise figure from 26 to 30 GHz
 * the amplifier's own noise. model.post refers it to 4 k 290 Rs at every
 * temperature.
 
-.include ../models/bw_passives.spice
+.include ../netlist/bw_passives.spice
 .include ../netlist/bw_lna.spice
 .include bw_refsrc.spice
 

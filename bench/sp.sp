@@ -3,7 +3,7 @@ beam-wake sp bench: S-parameters and operating point, enabled
 * sp.sp  S-parameters, stability, Vce and power, enabled
 * ============================================================================
 
-.include ../models/bw_passives.spice
+.include ../netlist/bw_passives.spice
 .include ../netlist/bw_lna.spice
 .include bw_refsrc.spice
 
@@ -35,9 +35,9 @@ set wr_vecnames
 op
 let vce_q1 = vecmax(v(xlna.c1) - v(xlna.e1))
 let vce_q2 = vecmax(v(xlna.c2) - v(xlna.e2))
-let vce_qref = vecmax(v(xlna.xcore.xbias.qref_c) - v(xlna.xcore.xbias.qref_e))
-let vce_helper = vecmax(v(xlna.xcore.xbias.helper_c) - v(xlna.xcore.xbias.helper_e))
-let vce_replica = vecmax(v(xlna.xcore.xsettle.replica) - v(xlna.xcore.xsettle.replica_e))
+let vce_qref = vecmax(v(xlna.xcore.qref_c) - v(xlna.xcore.qref_e))
+let vce_helper = vecmax(v(xlna.xcore.helper_c) - v(xlna.xcore.helper_e))
+let vce_replica = vecmax(v(xlna.xcore.replica) - v(xlna.xcore.replica_e))
 let vce_max_v = vce_q1
 if vce_q2 > vce_max_v
   let vce_max_v = vce_q2

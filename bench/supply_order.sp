@@ -5,7 +5,7 @@ beam-wake supply_order bench: vdd up alone
 * The level shifters must power up low from vdd alone, and the bias must stay
 * clamped while the reference carries no current.
 
-.include ../models/bw_passives.spice
+.include ../netlist/bw_passives.spice
 .include ../netlist/bw_lna.spice
 .include bw_refsrc.spice
 
@@ -33,7 +33,7 @@ rload rf_out 0 50
 xlna rf_in rf_out vdd vdd_logic 0 iref bias_en precharge bw_lna
 
 .control
-save vdd#branch vdl#branch viref#branch xlna.c1 xlna.e1 xlna.c2 xlna.e2 xlna.xcore.xbias.qref_c xlna.xcore.xbias.qref_e xlna.xcore.xbias.helper_c xlna.xcore.xbias.helper_e xlna.xcore.xsettle.replica xlna.xcore.xsettle.replica_e
+save vdd#branch vdl#branch viref#branch xlna.c1 xlna.e1 xlna.c2 xlna.e2 xlna.xcore.qref_c xlna.xcore.qref_e xlna.xcore.helper_c xlna.xcore.helper_e xlna.xcore.replica xlna.xcore.replica_e
 tran 1n 2u
 meas tran idd avg i(vdd) from=1.8u to=2u
 meas tran idl avg i(vdl) from=1.8u to=2u
@@ -41,9 +41,9 @@ meas tran iref_pin avg i(viref) from=1.8u to=2u
 let supply_ua = 1e6 * (-idd - idl + iref_pin)
 let vce_q1 = vecmax(v(xlna.c1) - v(xlna.e1))
 let vce_q2 = vecmax(v(xlna.c2) - v(xlna.e2))
-let vce_qref = vecmax(v(xlna.xcore.xbias.qref_c) - v(xlna.xcore.xbias.qref_e))
-let vce_helper = vecmax(v(xlna.xcore.xbias.helper_c) - v(xlna.xcore.xbias.helper_e))
-let vce_replica = vecmax(v(xlna.xcore.xsettle.replica) - v(xlna.xcore.xsettle.replica_e))
+let vce_qref = vecmax(v(xlna.xcore.qref_c) - v(xlna.xcore.qref_e))
+let vce_helper = vecmax(v(xlna.xcore.helper_c) - v(xlna.xcore.helper_e))
+let vce_replica = vecmax(v(xlna.xcore.replica) - v(xlna.xcore.replica_e))
 let vce_peak_v = vce_q1
 if vce_q2 > vce_peak_v
   let vce_peak_v = vce_q2

@@ -6,7 +6,7 @@ beam-wake wake bench: enable to settled collector currents
 * which lie outside the drawn core. The run ends more than 300 ns after the
 * release of precharge, and the final value is the mean of the last 20 ns.
 
-.include ../models/bw_passives.spice
+.include ../netlist/bw_passives.spice
 .include ../netlist/bw_lna.spice
 .include bw_refsrc.spice
 .include seq_drive.spice
@@ -44,7 +44,7 @@ xlna rf_in rf_out vdd vdd_logic 0 iref bias_en precharge bw_lna
 .control
 set wr_singlescale
 set wr_vecnames
-save enable precharge ready xlna.vb1 xlna.vb2 xlna.c1 xlna.e1 xlna.c2 xlna.e2 xlna.xcore.xbias.qref_c xlna.xcore.xbias.qref_e xlna.xcore.xbias.helper_c xlna.xcore.xbias.helper_e xlna.xcore.xsettle.replica xlna.xcore.xsettle.replica_e l.xlna.xt2.lpri#branch l.xlna.xld2.lcoil#branch
+save enable precharge ready xlna.vb1 xlna.vb2 xlna.c1 xlna.e1 xlna.c2 xlna.e2 xlna.xcore.qref_c xlna.xcore.qref_e xlna.xcore.helper_c xlna.xcore.helper_e xlna.xcore.replica xlna.xcore.replica_e l.xlna.xt2.lpri#branch l.xlna.xld2.lcoil#branch
 tran 10p 420n
 let ic1 = -i(l.xlna.xt2.lpri)
 let ic2 = -i(l.xlna.xld2.lcoil)
@@ -53,9 +53,9 @@ let vb2 = v(xlna.vb2)
 wrdata wake.dat enable ic1 ic2 vb1 vb2 precharge
 let vce_q1 = vecmax(v(xlna.c1) - v(xlna.e1))
 let vce_q2 = vecmax(v(xlna.c2) - v(xlna.e2))
-let vce_qref = vecmax(v(xlna.xcore.xbias.qref_c) - v(xlna.xcore.xbias.qref_e))
-let vce_helper = vecmax(v(xlna.xcore.xbias.helper_c) - v(xlna.xcore.xbias.helper_e))
-let vce_replica = vecmax(v(xlna.xcore.xsettle.replica) - v(xlna.xcore.xsettle.replica_e))
+let vce_qref = vecmax(v(xlna.xcore.qref_c) - v(xlna.xcore.qref_e))
+let vce_helper = vecmax(v(xlna.xcore.helper_c) - v(xlna.xcore.helper_e))
+let vce_replica = vecmax(v(xlna.xcore.replica) - v(xlna.xcore.replica_e))
 let vce_peak_v = vce_q1
 if vce_q2 > vce_peak_v
   let vce_peak_v = vce_q2

@@ -16,7 +16,7 @@ xls_en  bias_en   en  enb  vdd vdd_logic vss bw_lshift
 xls_pre precharge pre preb vdd vdd_logic vss bw_lshift
 
 * ---------------------------------------------------------------- bias and precharge
-xbias   iref en enb pre vb vb1 vb2 vdd vss bw_bias
-xsettle pre preb en iref vb vb1 vb2 vdd vss bw_settle
+xbias   iref en enb pre vb vb1 vb2 vdd vss qref_c qref_e helper_c helper_e bw_bias
+xsettle pre preb en iref vb vb1 vb2 vdd vss replica replica_e bw_settle
 
 .ends bw_core

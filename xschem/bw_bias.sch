@@ -16,6 +16,10 @@ C {iopin.sym} -400 -160 0 0 {name=p5 lab=vb1}
 C {iopin.sym} -400 -130 0 0 {name=p6 lab=vb2}
 C {iopin.sym} -400 -100 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -70 0 0 {name=p8 lab=vss}
+C {iopin.sym} -400 -40 0 0 {name=p10 lab=qref_c}
+C {iopin.sym} -400 -10 0 0 {name=p11 lab=qref_e}
+C {iopin.sym} -400 20 0 0 {name=p12 lab=helper_c}
+C {iopin.sym} -400 50 0 0 {name=p13 lab=helper_e}
 T {---------------- reference input} -100 -120 0 0 0.45 0.45 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}

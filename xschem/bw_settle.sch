@@ -16,6 +16,8 @@ C {iopin.sym} -400 -130 0 0 {name=p6 lab=vb1}
 C {iopin.sym} -400 -100 0 0 {name=p7 lab=vb2}
 C {iopin.sym} -400 -70 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -40 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 -10 0 0 {name=p10 lab=replica}
+C {iopin.sym} -400 20 0 0 {name=p11 lab=replica_e}
 T {---------------- replica driver} -100 -120 0 0 0.45 0.45 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPS l=0.5u w=200u ng=20 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}

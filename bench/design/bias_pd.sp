@@ -16,7 +16,7 @@ beam-wake bias power-down design deck
 .include ../../xschem/bw_bias.spice
 .include ../../xschem/bw_settle.spice
 .include ../../xschem/bw_lshift.spice
-.include ../../../models/bw_passives.spice
+.include ../../../netlist/bw_passives.spice
 
 * ---------------------------------------------------------------- supplies
 * The reference is off, so iref sees only its own leakage.

@@ -30,7 +30,7 @@ beam-wake bias wake design deck
 .include ../../xschem/bw_bias.spice
 .include ../../xschem/bw_settle.spice
 .include ../../xschem/bw_lshift.spice
-.include ../../../models/bw_passives.spice
+.include ../../../netlist/bw_passives.spice
 
 * ---------------------------------------------------------------- supplies
 vdd       vdd       0     {vdd_v}

@@ -14,7 +14,7 @@ beam-wake RF chain with an ideal stand-in bias
 .param vdd_value = 1.5
 
 * ---------------------------------------------------------------- netlists
-.include ../../../models/bw_passives.spice
+.include ../../../netlist/bw_passives.spice
 .include ../../../netlist/bw_lna.spice
 .include ../../xschem/bw_stage1.spice
 .include ../../xschem/bw_stage2.spice

@@ -14,7 +14,7 @@ beam-wake interstage noise match at 28 GHz
 .param vdd_value = 1.5
 
 * ---------------------------------------------------------------- netlists
-.include ../../../models/bw_passives.spice
+.include ../../../netlist/bw_passives.spice
 .include ../../../netlist/bw_lna.spice
 .include ../../xschem/bw_stage1.spice
 .include ../../xschem/bw_stage2.spice
