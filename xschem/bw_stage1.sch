@@ -53,13 +53,13 @@ C {lab_pin.sym} 0 230 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {12.6 ohm, 16 ohm with the T1 emitter winding} -60 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CE1
 model=cap_cmim
-w=81.6e-6
-l=81.6e-6
-m=1
+w=57.7e-6
+l=57.7e-6
+m=2
 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l13 sig_type=std_logic lab=e1r}
 C {lab_pin.sym} 200 230 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {10 pF emitter bypass} 140 250 0 0 0.2 0.2 {}
+T {10 pF emitter bypass, two devices under the 5625 um2 MIM limit} 140 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RD1
 w=12e-6
 l=5.77e-6

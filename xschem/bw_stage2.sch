@@ -43,13 +43,13 @@ C {lab_pin.sym} 0 230 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {11.7 ohm, 13 ohm with Le2} -60 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CE2
 model=cap_cmim
-w=81.6e-6
-l=81.6e-6
-m=1
+w=57.7e-6
+l=57.7e-6
+m=2
 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l11 sig_type=std_logic lab=e2r}
 C {lab_pin.sym} 200 230 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {10 pF emitter bypass} 140 250 0 0 0.2 0.2 {}
+T {10 pF emitter bypass, two devices under the 5625 um2 MIM limit} 140 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RD2
 w=14e-6
 l=5.58e-6

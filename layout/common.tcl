@@ -1,0 +1,206 @@
+# ============================================================================
+# common.tcl  drawing procedures of the bw_core scripts
+# ============================================================================
+# Coordinates are in microns. Metal level n is m1 to m7 (m6 and m7 are
+# TopMetal1 and TopMetal2), and cut level n joins metal n to metal n+1.
+
+set metal_layer {- m1 m2 m3 m4 m5 m6 m7}
+set cut_layer   {- via1 via2 via3 via4 via5 via6}
+
+# Smallest square that holds one cut with its enclosures
+set cut_side    {- 0.30 0.30 0.30 0.30 0.72 2.00}
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# ---------------------------------------------------------------- wires
+# A horizontal or vertical strap on metal level n
+proc hwire {level x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect [lindex $::metal_layer $level] $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {level x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect [lindex $::metal_layer $level] [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Cuts from metal level `from` up to level `to`, filling the given rectangle,
+# which must be at least one cut wide at every level it crosses. The metal
+# above the first level reaches 0.1 um past the cuts, for the endcap rules.
+proc stack {x1 y1 x2 y2 from to} {
+    for {set level [expr {$from + 1}]} {$level <= $to} {incr level} {
+        rect [lindex $::metal_layer $level] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] \
+            [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $::cut_layer $level] $x1 $y1 $x2 $y2
+    }
+}
+
+# The same, centred on a point, with the smallest square of each level and a
+# metal pad on every level it touches, large enough for the area rules
+proc via {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        set half [expr {$level < 5 ? 0.20 : ($level < 6 ? 0.40 : 1.10)}]
+        rect [lindex $::metal_layer $level] [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set half [expr {[lindex $::cut_side $level] / 2.0}]
+        rect [lindex $::cut_layer $level] [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# ---------------------------------------------------------------- labels
+# A port label of the top cell, on metal level n, which is painted under it
+proc pin {net level x1 y1 x2 y2} {
+    rect [lindex $::metal_layer $level] $x1 $y1 $x2 $y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c [lindex $::metal_layer $level]
+    port make
+}
+
+# A net name inside a leaf cell, which names the extracted net
+proc name {net level x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $net c [lindex $::metal_layer $level]
+}
+
+# ---------------------------------------------------------------- devices
+# Every device is a subcell placed with its lower-left corner at (x, y).
+# Its bounding box is kept in ::box(NAME) as {x1 y1 x2 y2}.
+proc place_cell {name cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    identify $name
+    select cell $name
+    set ::box($name) [box values]
+}
+
+# A cell whose own origin is placed at (x, y), for cells read from GDS
+proc place_origin {name cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+    identify $name
+    select cell $name
+    set ::box($name) [box values]
+}
+
+proc generate {name device parameters x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    set merged [dict merge [sg13g2::${device}_defaults] $parameters]
+    magic::gencell sg13g2::$device $name {*}$merged
+    select cell $name
+    set ::box($name) [box values]
+}
+
+# A MOS of nf fingers, each w wide, from the kit's generator, with a gate
+# contact row at both ends joined on metal1. Its diffusion stripes are
+# numbered from the left. Even stripes are taken as the source and odd ones
+# as the drain. ::mos(NAME) holds the stripe centres, the stripe metal from
+# bottom to top, and the centres of the two gate rows.
+proc mos {name device w l nf x y} {
+    generate $name $device [list w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0 \
+        conn_gates 1 topc 1 botc 1 guard 0] $x $y
+    lassign $::box($name) x1 y1 x2 y2
+    set centre_x [expr {($x1 + $x2) / 2.0}]
+    set centre_y [expr {($y1 + $y2) / 2.0}]
+    set pitch [expr {$l + 0.38}]
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend stripes [expr {$centre_x + ($i - $nf / 2.0) * $pitch}]
+    }
+    set half [expr {$w / 2.0}]
+    set ::mos($name) [list $stripes \
+        [expr {$centre_y - $half + 0.07}] [expr {$centre_y + $half - 0.07}] \
+        [expr {$centre_y - $half - 0.22}] [expr {$centre_y + $half + 0.22}]]
+}
+
+# A metal2 strap across a MOS at height y, with via1 on the source stripes
+# (side 0) or the drain stripes (side 1). It runs from x1 to x2, which may
+# reach past the device to meet a vertical strap.
+proc mos_strap {name side y width x1 x2} {
+    lassign $::mos($name) stripes
+    hwire 2 $x1 $x2 $y $width
+    set half [expr {min($width, 0.26) / 2.0}]
+    set i 0
+    foreach x $stripes {
+        if {$i % 2 == $side} {
+            rect via1 [expr {$x - 0.13}] [expr {$y - $half}] [expr {$x + 0.13}] [expr {$y + $half}]
+        }
+        incr i
+    }
+}
+
+# The gate row at the top (end 1) or bottom (end 0), carried on metal1 past
+# the device to the right (side 1) or left (side 0), where via1 lifts it to a
+# metal2 pad. A via on the row itself would come too close to the stripes.
+# Returns the centre of the pad.
+proc mos_gate {name end side} {
+    lassign $::box($name) x1 y1 x2 y2
+    lassign $::mos($name) stripes bottom top gate_bottom gate_top
+    set y [expr {$end ? $gate_top : $gate_bottom}]
+    if {$side} {
+        set x [expr {$x2 + 0.40}]
+        rect m1 [lindex $stripes end] [expr {$y - 0.08}] [expr {$x + 0.20}] [expr {$y + 0.08}]
+    } else {
+        set x [expr {$x1 - 0.40}]
+        rect m1 [expr {$x - 0.20}] [expr {$y - 0.08}] [lindex $stripes 0] [expr {$y + 0.08}]
+    }
+    rect m1 [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] [expr {$y + 0.20}]
+    via $x $y 1 2
+    return [list $x $y]
+}
+
+# ---------------------------------------------------------------- passives
+# An rppd from the kit's generator, its length running up. ::res(NAME) holds
+# the left and right ends of its contact heads and the centres of the bottom
+# and top heads.
+proc res {name w l x y} {
+    generate $name rppd [list w $w l $l bar 0 guard 0] $x $y
+    lassign $::box($name) x1 y1 x2 y2
+    set centre_y [expr {($y1 + $y2) / 2.0}]
+    set head [expr {$l / 2.0 + 0.24}]
+    set ::res($name) [list [expr {$x1 + 0.02}] [expr {$x2 - 0.02}] \
+        [expr {$centre_y - $head}] [expr {$centre_y + $head}]]
+}
+
+# Cuts from the bottom (end 0) or top (end 1) head of a resistor up to metal
+# level n, across the head. Returns the head's centre height.
+proc res_head {name end level} {
+    lassign $::res($name) x1 x2 bottom top
+    set y [expr {$end ? $top : $bottom}]
+    stack [expr {$x1 + 0.10}] [expr {$y - 0.13}] [expr {$x2 - 0.10}] [expr {$y + 0.13}] 1 $level
+    return $y
+}
+
+# A cap_cmim from the kit's generator. The bottom plate (metal5) covers its
+# box, and ::cap(NAME) holds the top plate, which is TopMetal1.
+proc cap {name w x y} {
+    generate $name cap_cmim [list w $w l $w wmax 75 lmax 75] $x $y
+    lassign $::box($name) x1 y1 x2 y2
+    set ::cap($name) [list [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]]
+}
+
+# ---------------------------------------------------------------- npn13G2
+# The kit's npn13G2 cells, origin at the centre of the first emitter, with
+# emitters at a 1.85 um pitch. Emitters are joined on metal2, the base bar
+# (0.24 um) runs under them and the collector bar over them, both on metal1.
+# ::npn(NAME) holds the left and right ends of the emitter metal and the
+# centres of the base bar, the emitter metal and the collector bar, whose
+# height is 0.44 um, or 0.24 um for a single emitter.
+proc npn {name emitters x y} {
+    place_origin $name npn13g2_nx$emitters $x $y
+    set right [expr {$x + 1.85 * ($emitters - 1)}]
+    set collector [expr {$emitters > 1 ? 1.24 : 1.13}]
+    set ::npn($name) [list [expr {$x - 0.925}] [expr {$right + 0.925}] \
+        [expr {$y - 1.14}] [expr {$y - 0.0075}] [expr {$y + $collector}]]
+}
