@@ -39,20 +39,21 @@ xlna rf_in rf_out vdd vdd_logic 0 iref bias_en precharge bw_lna
 
 .control
 save vdd#branch vdl#branch bias_en precharge xlna.xcore.en xlna.xcore.enb xlna.xcore.pre xlna.xcore.preb
-tran 1n 1.8u 0 50p
+* A 200 ps step limit keeps every delay within 5 ps of a 50 ps limit.
+tran 1n 1.8u 0 200p
 meas tran idd avg i(vdd) from=1.0u to=1.2u
 meas tran idl avg i(vdl) from=1.0u to=1.2u
 let idle_ua = 1e6 * (-idd - idl)
 
 * ---------------------------------------------------------------- delays
-meas tran en_rise trig v(bias_en) val=$&logic_half rise=1 targ v(xlna.xcore.en) val=$&vdd_half rise=1 td=1u
-meas tran en_fall trig v(bias_en) val=$&logic_half fall=1 targ v(xlna.xcore.en) val=$&vdd_half fall=1 td=1u
-meas tran enb_fall trig v(bias_en) val=$&logic_half rise=1 targ v(xlna.xcore.enb) val=$&vdd_half fall=1 td=1u
-meas tran enb_rise trig v(bias_en) val=$&logic_half fall=1 targ v(xlna.xcore.enb) val=$&vdd_half rise=1 td=1u
-meas tran pre_rise trig v(precharge) val=$&logic_half rise=1 targ v(xlna.xcore.pre) val=$&vdd_half rise=1 td=1u
-meas tran pre_fall trig v(precharge) val=$&logic_half fall=1 targ v(xlna.xcore.pre) val=$&vdd_half fall=1 td=1u
-meas tran preb_fall trig v(precharge) val=$&logic_half rise=1 targ v(xlna.xcore.preb) val=$&vdd_half fall=1 td=1u
-meas tran preb_rise trig v(precharge) val=$&logic_half fall=1 targ v(xlna.xcore.preb) val=$&vdd_half rise=1 td=1u
+meas tran en_rise trig v(bias_en) val=$&logic_half rise=1 td=1u targ v(xlna.xcore.en) val=$&vdd_half rise=1 td=1u
+meas tran en_fall trig v(bias_en) val=$&logic_half fall=1 td=1u targ v(xlna.xcore.en) val=$&vdd_half fall=1 td=1u
+meas tran enb_fall trig v(bias_en) val=$&logic_half rise=1 td=1u targ v(xlna.xcore.enb) val=$&vdd_half fall=1 td=1u
+meas tran enb_rise trig v(bias_en) val=$&logic_half fall=1 td=1u targ v(xlna.xcore.enb) val=$&vdd_half rise=1 td=1u
+meas tran pre_rise trig v(precharge) val=$&logic_half rise=1 td=1u targ v(xlna.xcore.pre) val=$&vdd_half rise=1 td=1u
+meas tran pre_fall trig v(precharge) val=$&logic_half fall=1 td=1u targ v(xlna.xcore.pre) val=$&vdd_half fall=1 td=1u
+meas tran preb_fall trig v(precharge) val=$&logic_half rise=1 td=1u targ v(xlna.xcore.preb) val=$&vdd_half fall=1 td=1u
+meas tran preb_rise trig v(precharge) val=$&logic_half fall=1 td=1u targ v(xlna.xcore.preb) val=$&vdd_half rise=1 td=1u
 let en_rise_ns = 1e9 * en_rise
 let en_fall_ns = 1e9 * en_fall
 let enb_rise_ns = 1e9 * enb_rise

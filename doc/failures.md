@@ -28,7 +28,7 @@ The gain peaks near 25.5 GHz at tt rather than 28.5 GHz, and T2 presents 58 + j7
 
 ## 2 Bias, level shifter and precharge
 
-The figures of 2.1 to 2.9 come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. Those of 2.10 to 2.12 come from the sp, wake and function benches run through `signoff sim`.
+The figures of 2.1 to 2.7 and 2.9, and the first two sentences of 2.8, come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. The others come from the sp, wake, function, supply_order and lshift benches run through `signoff sim`, on the schematic, at the corners and deck parameters named.
 
 ### 2.1 Replica source without a reference
 
@@ -60,7 +60,9 @@ Without the 100 uA bleed from vb, overshoot was 27 to 44 %. The bleed is kept (d
 
 ### 2.8 Level shifter without vdd_logic
 
-With vdd_logic at 0 one latch node floated, and outb sat at 0.52 V at ss_cold. An NMOS cross-couple holds the latch from vdd alone. Its fall delay at ss_cold was then 3.5 ns, and a wider input inverter and output NMOS brought it to 2.4 ns.
+With vdd_logic at 0 one latch node floated, and outb sat at 0.52 V at ss_cold. An NMOS cross-couple was added so that the latch would hold from vdd alone, but it did not make its state certain. The latch settled by the balance of its pull-ups and node capacitances, and the supply_order bench, with en and pre read at its end, found en at vdd at tt, ss_cold, ff_cold and ff_hot and pre at vdd at ff_cold (200 ns ramp, reference off). With the reference on (iset of 50 uA) and vdd_logic still at 0, the macro drew 8.7 mA from vdd at tt and 12.3 mA at ff_cold. The corners that failed also changed with the ramp time, from 1 ns to 10 us.
+
+The first stage of each shifter is now an inverter on vdd driven by in (MP1, MN1), so en and pre follow in, which stays low while vdd_logic is absent. A detector on vdd (MPD, MND) holds logic_off high until vdd_logic reaches 0.52 to 0.72 V, and MNK then clamps in_hv to vss, so enb and preb sit at vdd. At every corner, with vdd ramps of 1 ns, 200 ns, 1 us and 10 us and the reference off and on, the supply_order bench reads en at most 0.15 uV, pre at most 0.06 uV, enb and preb at vdd, and at most 0.071 uA from vdd and vdd_logic (ff_hot, 1 ns ramp, reference on). During a 1 ns ramp pre peaks at 0.46 V through coupling (ss_cold), below the threshold of the switches it drives. Each detector draws 34 nA at most, at ff_hot with vdd_logic 1.08 V against vdd 1.65 V.
 
 ### 2.9 Filter capacitor above the kit's PCell range
 
@@ -77,6 +79,10 @@ The replica source gate followed vbp, which starts at vdd in power-down and is s
 ### 2.12 Helper saturated at wake
 
 With the precharge working, QH still saturated for about 10 ns at wake (Vce about 0.06 V at ss_cold), because Qref stays off until vb nears its final value and MP2's 400 uA then flows into QH's base. ngspice stopped in that state at ss_hot in the function bench. A clamp from qref_c to vb let the function bench pass at tt but failed the wake bench at ss_cold. The loop is now held while precharge is high: MNC5 clamps qref_c to vss, so QH is off and the replica alone sets the bias nodes. At release Qref is already at its current and the loop takes over without slewing. The wake bench settles in 73 to 82 ns at the five corners (schematic), and the function bench runs at all five.
+
+### 2.13 Level shifter delay at the crossings of the supply ranges
+
+With the detector in place and the NMOS cross-couple removed, the en rise at ss_cold with vdd 1.65 V and vdd_logic 1.08 V rose from 2.2 to 3.6 ns, because MN1 on 1.08 V of gate drive barely beat MP1 on 1.65 V. PMOS devices gated by in and in_n in series with the latch pull-ups removed that fight, but the fall of en then waited for in_n and both latch nodes in turn and took 2.8 ns at 1.35 V against 1.08 V. These figures come from the lshift bench with trial netlists that were not kept. The first stage is now an inverter on vdd driven by in directly, whose PMOS turns on with a Vsg of vdd as soon as in falls, so the en fall no longer waits for in_n. The worst edge of en, enb, pre and preb is 1.12 ns (enb rise at ss_cold, 1.35 V against 1.08 V), where the latch gave 2.28 ns (enb fall at ss_cold, 1.65 V against 1.08 V). While in is high MP1 conducts at a Vsg of vdd - vdd_logic, which gives 6 uA for each shifter at ff_hot with 1.65 V against 1.08 V, only while the macro is enabled.
 
 ## 3 Sequencer
 
