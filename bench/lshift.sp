@@ -2,11 +2,11 @@ beam-wake lshift bench: level shifter delays and idle current
 * ============================================================================
 * lshift.sp  bias_en and precharge through the level shifters
 * ============================================================================
-* The shifters are timed from the bias_en and precharge ports to the en and
-* pre nets of the core, which carry their full gate load. The idle current
-* is read first, with vdd_logic present, both inputs low and the reference
-* off, so that a detector or latch that draws current shows at the crossings
-* of the supply ranges.
+* The shifters are timed from the bias_en and precharge ports to the en,
+* enb, pre and preb nets of the core, which carry their full gate load. The
+* idle current is read first, with vdd_logic present, both inputs low and the
+* reference off, so that a detector or stage that draws current shows at the
+* crossings of the supply ranges.
 
 .include ../netlist/bw_passives.spice
 .include ../netlist/bw_lna.spice
