@@ -17,9 +17,9 @@ BENCHES    := sp noise wake pd supply_order function bias_loop seq_sim
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlists spiceinit sim test design clean
+.PHONY: all netlists spiceinit layout plot sim test design clean
 
-all: netlists spiceinit build/seq/bw_seq.vvp
+all: netlists spiceinit build/seq/bw_seq.vvp layout
 
 # ---------------------------------------------------------------- netlists
 # xschem comments out the top cell's .subckt and .ends, which are restored so
@@ -36,6 +36,34 @@ build/xschem/%.spice: xschem/%.sch $(XSCHEMRC) | build/xschem
 
 build/xschem:
 	mkdir -p $@
+
+# ---------------------------------------------------------------- layout
+# Magic draws bw_core from the Tcl scripts under layout/. The npn13G2 cells
+# come from the kit's KLayout PCell, and EXTBlock is added to the rppd
+# devices after Magic has written the GDS.
+MAGICRC    := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT    := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+
+layout: build/layout/bw_core.gds
+
+build/layout/npn.gds: layout/npn.py | build/layout
+	$(KLAYOUT) -r layout/npn.py -rd out=$(CURDIR)/$@
+
+build/layout/bw_core.gds: $(wildcard layout/*.tcl) layout/extblock.py build/layout/npn.gds
+	rm -f build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bw_core.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/magic.log; echo "no GDS written" >&2; exit 1; }
+	$(KLAYOUT) -r layout/extblock.py -rd gds=$(CURDIR)/$@
+
+build/layout:
+	mkdir -p $@
+
+plot: doc/bw_core_layout.png
+
+doc/bw_core_layout.png: build/layout/bw_core.gds layout/plot.py
+	$(KLAYOUT) -r layout/plot.py -rd gds=$(CURDIR)/$< \
+	    -rd lyp=$(KIT)/libs.tech/klayout/tech/sg13g2.lyp -rd png=$(CURDIR)/$@
 
 # ---------------------------------------------------------------- sequencer
 build/seq/bw_seq.vvp: rtl/bw_seq.sv

@@ -102,17 +102,23 @@ proc generate {name device parameters x y} {
     set ::box($name) [box values]
 }
 
-# A MOS of nf fingers, each w wide, from the kit's generator, with a gate
-# contact row at both ends joined on metal1. Its diffusion stripes are
-# numbered from the left. Even stripes are taken as the source and odd ones
-# as the drain. ::mos(NAME) holds the stripe centres, the stripe metal from
-# bottom to top, and the centres of the two gate rows.
+# A MOS of nf fingers, each w wide, from the kit's generator, with its gate
+# contacts in one row along the top, joined on metal1. The bottom is left
+# free, so that stripes can be carried down to a rail. Its diffusion stripes
+# are numbered from the left; even stripes are taken as the source and odd
+# ones as the drain. ::mos(NAME) holds the stripe centres, the bottom and top
+# of the stripe metal and the centre of the gate row. A PMOS box is its
+# n-well, 0.62 um round the diffusion; an NMOS box ends at the gate poly,
+# 0.19 um further out at the top than at the bottom.
 proc mos {name device w l nf x y} {
     generate $name $device [list w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0 \
-        conn_gates 1 topc 1 botc 1 guard 0] $x $y
+        conn_gates 1 topc 1 botc 0 guard 0] $x $y
     lassign $::box($name) x1 y1 x2 y2
     set centre_x [expr {($x1 + $x2) / 2.0}]
     set centre_y [expr {($y1 + $y2) / 2.0}]
+    if {[string match *nmos $device]} {
+        set centre_y [expr {$centre_y - 0.095}]
+    }
     set pitch [expr {$l + 0.38}]
     set stripes {}
     for {set i 0} {$i <= $nf} {incr i} {
@@ -121,15 +127,30 @@ proc mos {name device w l nf x y} {
     set half [expr {$w / 2.0}]
     set ::mos($name) [list $stripes \
         [expr {$centre_y - $half + 0.07}] [expr {$centre_y + $half - 0.07}] \
-        [expr {$centre_y - $half - 0.22}] [expr {$centre_y + $half + 0.22}]]
+        [expr {$centre_y + $half + 0.22}]]
+}
+
+# The stripes of one side (0 source, 1 drain) carried down on metal1 to y
+proc mos_legs {name side y} {
+    lassign $::mos($name) stripes bottom
+    set i 0
+    foreach x $stripes {
+        if {$i % 2 == $side} {
+            rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$bottom + 0.1}]
+        }
+        incr i
+    }
 }
 
 # A metal2 strap across a MOS at height y, with via1 on the source stripes
 # (side 0) or the drain stripes (side 1). It runs from x1 to x2, which may
-# reach past the device to meet a vertical strap.
+# reach past the device to meet a vertical strap, and at least 0.25 um past
+# the outer vias.
 proc mos_strap {name side y width x1 x2} {
     lassign $::mos($name) stripes
-    hwire 2 $x1 $x2 $y $width
+    set first [lindex $stripes $side]
+    set last [lindex $stripes [expr {[llength $stripes] - 1 - (([llength $stripes] - 1 - $side) % 2)}]]
+    hwire 2 [expr {min($x1, $first - 0.25)}] [expr {max($x2, $last + 0.25)}] $y $width
     set half [expr {min($width, 0.26) / 2.0}]
     set i 0
     foreach x $stripes {
@@ -140,19 +161,17 @@ proc mos_strap {name side y width x1 x2} {
     }
 }
 
-# The gate row at the top (end 1) or bottom (end 0), carried on metal1 past
-# the device to the right (side 1) or left (side 0), where via1 lifts it to a
-# metal2 pad. A via on the row itself would come too close to the stripes.
-# Returns the centre of the pad.
-proc mos_gate {name end side} {
+# The gate row carried on metal1 past the device to the right (side 1) or
+# left (side 0), where via1 lifts it to a metal2 pad. A via on the row
+# itself would come too close to the stripes. Returns the centre of the pad.
+proc mos_gate {name side} {
     lassign $::box($name) x1 y1 x2 y2
-    lassign $::mos($name) stripes bottom top gate_bottom gate_top
-    set y [expr {$end ? $gate_top : $gate_bottom}]
+    lassign $::mos($name) stripes bottom top y
     if {$side} {
-        set x [expr {$x2 + 0.40}]
+        set x [expr {[lindex $stripes end] + 0.60}]
         rect m1 [lindex $stripes end] [expr {$y - 0.08}] [expr {$x + 0.20}] [expr {$y + 0.08}]
     } else {
-        set x [expr {$x1 - 0.40}]
+        set x [expr {[lindex $stripes 0] - 0.60}]
         rect m1 [expr {$x - 0.20}] [expr {$y - 0.08}] [lindex $stripes 0] [expr {$y + 0.08}]
     }
     rect m1 [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] [expr {$y + 0.20}]

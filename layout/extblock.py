@@ -6,8 +6,6 @@
 # sees no resistor. The layer is drawn over the resistor's poly, 0.2 um wider,
 # as the kit's own rppd cell draws it.
 
-import sys
-
 import pya as db
 
 GATPOLY = (5, 0)
@@ -27,13 +25,12 @@ def main(path):
             continue
         region = db.Region(cell.begin_shapes_rec(poly)).merged()
         if region.is_empty():
-            sys.exit(f"rppd cell {cell.name} has no poly")
+            raise RuntimeError(f"rppd cell {cell.name} has no poly")
         cell.shapes(block).insert(db.Region(region.bbox()).sized(margin))
         found += 1
     if not found:
-        sys.exit(f"no rppd cell in {path}")
+        raise RuntimeError(f"no rppd cell in {path}")
     layout.write(path)
     print(f"EXTBlock added to {found} rppd cells of {path}")
-
 
 main(gds)
