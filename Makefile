@@ -19,7 +19,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists spiceinit layout plot sim test design clean
 
-all: netlists spiceinit build/seq/bw_seq.vvp layout
+all: netlists spiceinit build/seq/bw_seq.vvp
 
 # ---------------------------------------------------------------- netlists
 # xschem comments out the top cell's .subckt and .ends, which are restored so
