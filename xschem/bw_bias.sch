@@ -234,6 +234,18 @@ C {lab_pin.sym} 740 3240 0 0 {name=l134 lab=en}
 C {lab_pin.sym} 780 3270 0 1 {name=l135 lab=helper_c}
 C {lab_pin.sym} 780 3240 0 1 {name=l136 lab=vdd}
 T {power-down pull-up} 700 3295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 3240 0 0 {name=MN12 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 3210 0 1 {name=l905 lab=d12}
+C {lab_pin.sym} 1120 3240 0 0 {name=l906 lab=iref}
+C {lab_pin.sym} 1160 3270 0 1 {name=l907 lab=vss}
+C {lab_pin.sym} 1160 3240 0 1 {name=l908 lab=vss}
+T {hold unit, 50 uA near the helper current} 1080 3295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 3240 0 0 {name=MNS12 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 3210 0 1 {name=l909 lab=helper_c}
+C {lab_pin.sym} 1500 3240 0 0 {name=l910 lab=pre}
+C {lab_pin.sym} 1540 3270 0 1 {name=l911 lab=d12}
+C {lab_pin.sym} 1540 3240 0 1 {name=l912 lab=vss}
+T {holds helper_c at its level while QH is clamped} 1460 3295 0 0 0.2 0.2 {}
 T {---------------- clamps} -100 3600 0 0 0.45 0.45 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3720 0 0 {name=MNC1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3690 0 1 {name=l137 lab=vb}
@@ -253,12 +265,18 @@ C {lab_pin.sym} 740 3720 0 0 {name=l146 lab=enb}
 C {lab_pin.sym} 780 3750 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 780 3720 0 1 {name=l148 lab=vss}
 T {helper base clamp, power-down} 700 3775 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1520 3720 0 0 {name=MNC5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1540 3690 0 1 {name=l901 lab=qref_c}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 3720 0 0 {name=MNC5 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 3690 0 1 {name=l901 lab=clamp_e}
 C {lab_pin.sym} 1500 3720 0 0 {name=l902 lab=pre}
 C {lab_pin.sym} 1540 3750 0 1 {name=l903 lab=vss}
 C {lab_pin.sym} 1540 3720 0 1 {name=l904 lab=vss}
-T {holds the loop while the replica drives} 1460 3775 0 0 0.2 0.2 {}
+T {takes 400 uA at under 50 mV, holds the loop while the replica drives} 1460 3775 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1900 3720 0 0 {name=QC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1920 3690 0 1 {name=l915 lab=qref_c}
+C {lab_pin.sym} 1880 3720 0 0 {name=l916 lab=qref_c}
+C {lab_pin.sym} 1920 3750 0 1 {name=l917 lab=clamp_e}
+C {lab_pin.sym} 1920 3720 0 1 {name=l918 lab=vss}
+T {clamps qref_c one Vbe up, so QH is near on at release} 1840 3775 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 3720 0 0 {name=MNC4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 3690 0 1 {name=l149 lab=qref_c}
 C {lab_pin.sym} 1120 3720 0 0 {name=l150 lab=noref}
@@ -311,3 +329,9 @@ C {lab_pin.sym} 380 4990 0 0 {name=l176 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 760 4960 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 760 4930 0 0 {name=l177 lab=enb}
 C {lab_pin.sym} 760 4990 0 0 {name=l178 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1140 4960 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1140 4930 0 0 {name=l913 lab=d12}
+C {lab_pin.sym} 1140 4990 0 0 {name=l914 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1520 4960 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1520 4930 0 0 {name=l919 lab=clamp_e}
+C {lab_pin.sym} 1520 4990 0 0 {name=l920 lab=vss}
