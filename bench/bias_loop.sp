@@ -21,8 +21,8 @@ vref vdd_ref   0 dc {vdd}
 * ---------------------------------------------------------------- stepped reference
 * 50 uA, then 52.5 uA from t_step, through a real PMOS mirror.
 iset  ref_gate 0 pwl(0 50u {t_step} 50u {t_step+1n} 52.5u)
-xdiode ref_gate ref_gate vdd_ref vdd_ref sg13_hv_pmos w=4u l=1u ng=2 m=1
-xout   iref     ref_gate vdd_ref vdd_ref sg13_hv_pmos w=4u l=1u ng=2 m=1
+xdiode ref_gate ref_gate vdd_ref vdd_ref sg13_hv_pmos w=80u l=2u ng=8 m=1
+xout   iref     ref_gate vdd_ref vdd_ref sg13_hv_pmos w=80u l=2u ng=8 m=1
 vstep step 0 pwl(0 0 {t_step} 0 {t_step+1n} 1)
 
 * ---------------------------------------------------------------- logic
