@@ -22,11 +22,35 @@ C {iopin.sym} -400 20 0 0 {name=p12 lab=helper_c}
 C {iopin.sym} -400 50 0 0 {name=p13 lab=helper_e}
 T {---------------- reference input} -100 -120 0 0 0.45 0.45 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=d0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {iref diode, pin under 0.95 V} -60 55 0 0 0.2 0.2 {}
+T {iref input, same unit as the x8, pin under 0.95 V} -60 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 0 0 0 {name=MNS0 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 1 {name=l921 lab=iref}
+C {lab_pin.sym} 360 0 0 0 {name=l922 lab=vcas}
+C {lab_pin.sym} 400 30 0 1 {name=l923 lab=d0}
+C {lab_pin.sym} 400 0 0 1 {name=l924 lab=vss}
+T {cascode as the x8 ones, so d0 equals their drains} 320 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 0 0 0 {name=MNB l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 1 {name=l925 lab=iref}
+C {lab_pin.sym} 740 0 0 0 {name=l926 lab=enb}
+C {lab_pin.sym} 780 30 0 1 {name=l927 lab=d0}
+C {lab_pin.sym} 780 0 0 1 {name=l928 lab=vss}
+T {keeps iref a diode in power-down} 700 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 0 0 0 {name=MPK l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 -30 0 1 {name=l929 lab=vdd}
+C {lab_pin.sym} 1120 0 0 0 {name=l930 lab=enb}
+C {lab_pin.sym} 1160 30 0 1 {name=l931 lab=vcas}
+C {lab_pin.sym} 1160 0 0 1 {name=l932 lab=vdd}
+T {cascode bias feed, off in power-down} 1080 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 0 0 0 {name=MNK l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 -30 0 1 {name=l933 lab=vcas}
+C {lab_pin.sym} 1500 0 0 0 {name=l934 lab=vcas}
+C {lab_pin.sym} 1540 30 0 1 {name=l935 lab=vss}
+C {lab_pin.sym} 1540 0 0 1 {name=l936 lab=vss}
+T {narrow diode, vcas a few 100 mV above a cascode Vgs} 1460 55 0 0 0.2 0.2 {}
 T {---------------- reference multiplier x8} -100 360 0 0 0.45 0.45 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MN1 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l5 lab=d1}
@@ -36,10 +60,10 @@ C {lab_pin.sym} 20 480 0 1 {name=l8 lab=vss}
 T {x8 unit, repeated for matching} -60 535 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 480 0 0 {name=MNS1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 450 0 1 {name=l9 lab=vbp}
-C {lab_pin.sym} 360 480 0 0 {name=l10 lab=en}
+C {lab_pin.sym} 360 480 0 0 {name=l10 lab=vcas}
 C {lab_pin.sym} 400 510 0 1 {name=l11 lab=d1}
 C {lab_pin.sym} 400 480 0 1 {name=l12 lab=vss}
-T {drain switch keeps iref quiet} 320 535 0 0 0.2 0.2 {}
+T {cascode at vcas and drain switch, keeps iref quiet} 320 535 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 480 0 0 {name=MN2 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 450 0 1 {name=l13 lab=d2}
 C {lab_pin.sym} 740 480 0 0 {name=l14 lab=iref}
@@ -48,10 +72,10 @@ C {lab_pin.sym} 780 480 0 1 {name=l16 lab=vss}
 T {x8 unit} 700 535 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 480 0 0 {name=MNS2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 450 0 1 {name=l17 lab=vbp}
-C {lab_pin.sym} 1120 480 0 0 {name=l18 lab=en}
+C {lab_pin.sym} 1120 480 0 0 {name=l18 lab=vcas}
 C {lab_pin.sym} 1160 510 0 1 {name=l19 lab=d2}
 C {lab_pin.sym} 1160 480 0 1 {name=l20 lab=vss}
-T {drain switch} 1080 535 0 0 0.2 0.2 {}
+T {cascode and drain switch} 1080 535 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 480 0 0 {name=MN3 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 450 0 1 {name=l21 lab=d3}
 C {lab_pin.sym} 1500 480 0 0 {name=l22 lab=iref}
@@ -60,10 +84,10 @@ C {lab_pin.sym} 1540 480 0 1 {name=l24 lab=vss}
 T {x8 unit} 1460 535 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 480 0 0 {name=MNS3 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 450 0 1 {name=l25 lab=vbp}
-C {lab_pin.sym} 1880 480 0 0 {name=l26 lab=en}
+C {lab_pin.sym} 1880 480 0 0 {name=l26 lab=vcas}
 C {lab_pin.sym} 1920 510 0 1 {name=l27 lab=d3}
 C {lab_pin.sym} 1920 480 0 1 {name=l28 lab=vss}
-T {drain switch} 1840 535 0 0 0.2 0.2 {}
+T {cascode and drain switch} 1840 535 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=MN4 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l29 lab=d4}
 C {lab_pin.sym} -20 760 0 0 {name=l30 lab=iref}
@@ -72,10 +96,10 @@ C {lab_pin.sym} 20 760 0 1 {name=l32 lab=vss}
 T {x8 unit} -60 815 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 760 0 0 {name=MNS4 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 730 0 1 {name=l33 lab=vbp}
-C {lab_pin.sym} 360 760 0 0 {name=l34 lab=en}
+C {lab_pin.sym} 360 760 0 0 {name=l34 lab=vcas}
 C {lab_pin.sym} 400 790 0 1 {name=l35 lab=d4}
 C {lab_pin.sym} 400 760 0 1 {name=l36 lab=vss}
-T {drain switch} 320 815 0 0 0.2 0.2 {}
+T {cascode and drain switch} 320 815 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 760 0 0 {name=MN5 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 730 0 1 {name=l37 lab=d5}
 C {lab_pin.sym} 740 760 0 0 {name=l38 lab=iref}
@@ -84,10 +108,10 @@ C {lab_pin.sym} 780 760 0 1 {name=l40 lab=vss}
 T {x8 unit} 700 815 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 760 0 0 {name=MNS5 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 730 0 1 {name=l41 lab=vbp}
-C {lab_pin.sym} 1120 760 0 0 {name=l42 lab=en}
+C {lab_pin.sym} 1120 760 0 0 {name=l42 lab=vcas}
 C {lab_pin.sym} 1160 790 0 1 {name=l43 lab=d5}
 C {lab_pin.sym} 1160 760 0 1 {name=l44 lab=vss}
-T {drain switch} 1080 815 0 0 0.2 0.2 {}
+T {cascode and drain switch} 1080 815 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 760 0 0 {name=MN6 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 730 0 1 {name=l45 lab=d6}
 C {lab_pin.sym} 1500 760 0 0 {name=l46 lab=iref}
@@ -96,10 +120,10 @@ C {lab_pin.sym} 1540 760 0 1 {name=l48 lab=vss}
 T {x8 unit} 1460 815 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 760 0 0 {name=MNS6 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 730 0 1 {name=l49 lab=vbp}
-C {lab_pin.sym} 1880 760 0 0 {name=l50 lab=en}
+C {lab_pin.sym} 1880 760 0 0 {name=l50 lab=vcas}
 C {lab_pin.sym} 1920 790 0 1 {name=l51 lab=d6}
 C {lab_pin.sym} 1920 760 0 1 {name=l52 lab=vss}
-T {drain switch} 1840 815 0 0 0.2 0.2 {}
+T {cascode and drain switch} 1840 815 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MN7 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l53 lab=d7}
 C {lab_pin.sym} -20 1040 0 0 {name=l54 lab=iref}
@@ -108,10 +132,10 @@ C {lab_pin.sym} 20 1040 0 1 {name=l56 lab=vss}
 T {x8 unit} -60 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 1040 0 0 {name=MNS7 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 1010 0 1 {name=l57 lab=vbp}
-C {lab_pin.sym} 360 1040 0 0 {name=l58 lab=en}
+C {lab_pin.sym} 360 1040 0 0 {name=l58 lab=vcas}
 C {lab_pin.sym} 400 1070 0 1 {name=l59 lab=d7}
 C {lab_pin.sym} 400 1040 0 1 {name=l60 lab=vss}
-T {drain switch} 320 1095 0 0 0.2 0.2 {}
+T {cascode and drain switch} 320 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 1040 0 0 {name=MN8 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1010 0 1 {name=l61 lab=d8}
 C {lab_pin.sym} 740 1040 0 0 {name=l62 lab=iref}
@@ -120,10 +144,10 @@ C {lab_pin.sym} 780 1040 0 1 {name=l64 lab=vss}
 T {x8 unit} 700 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1040 0 0 {name=MNS8 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 1010 0 1 {name=l65 lab=vbp}
-C {lab_pin.sym} 1120 1040 0 0 {name=l66 lab=en}
+C {lab_pin.sym} 1120 1040 0 0 {name=l66 lab=vcas}
 C {lab_pin.sym} 1160 1070 0 1 {name=l67 lab=d8}
 C {lab_pin.sym} 1160 1040 0 1 {name=l68 lab=vss}
-T {drain switch} 1080 1095 0 0 0.2 0.2 {}
+T {cascode and drain switch} 1080 1095 0 0 0.2 0.2 {}
 T {---------------- bleed} -100 1400 0 0 0.45 0.45 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1520 0 0 {name=MN9 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1490 0 1 {name=l69 lab=d9}
@@ -169,13 +193,13 @@ C {lab_pin.sym} 780 2030 0 1 {name=l95 lab=noref}
 C {lab_pin.sym} 780 2000 0 1 {name=l96 lab=vdd}
 T {weak pull-up, under 1 uA} 700 2055 0 0 0.2 0.2 {}
 T {---------------- PMOS source} -100 2360 0 0 0.45 0.45 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2480 0 0 {name=MP1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2480 0 0 {name=MP1 l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2450 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} -20 2480 0 0 {name=l98 lab=vbp}
 C {lab_pin.sym} 20 2510 0 1 {name=l99 lab=vbp}
 C {lab_pin.sym} 20 2480 0 1 {name=l100 lab=vdd}
-T {400 uA diode, Vsg under 1 V at ss_cold} -60 2535 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 2480 0 0 {name=MP2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {400 uA diode, L 1 um for the drain step to MP2, Vsg under 1 V at ss_cold} -60 2535 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 2480 0 0 {name=MP2 l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 2450 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 360 2480 0 0 {name=l102 lab=vbp}
 C {lab_pin.sym} 400 2510 0 1 {name=l103 lab=qref_c}
@@ -335,3 +359,9 @@ C {lab_pin.sym} 1140 4990 0 0 {name=l914 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1520 4960 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1520 4930 0 0 {name=l919 lab=clamp_e}
 C {lab_pin.sym} 1520 4990 0 0 {name=l920 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1900 4960 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1900 4930 0 0 {name=l937 lab=d0}
+C {lab_pin.sym} 1900 4990 0 0 {name=l938 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 5240 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 5210 0 0 {name=l939 lab=vcas}
+C {lab_pin.sym} 0 5270 0 0 {name=l940 lab=vss}
