@@ -60,6 +60,13 @@ if vce_replica > vce_peak_v
 end
 print vce_q1 vce_q2 vce_qref vce_helper vce_replica vce_peak_v
 print supply_ua
+set wr_singlescale
+set wr_vecnames
+let qref_vce = v(xlna.xcore.qref_c) - v(xlna.xcore.qref_e)
+let qref_ve = v(xlna.xcore.qref_e)
+let helper_vce = v(xlna.xcore.helper_c) - v(xlna.xcore.helper_e)
+let helper_ve = v(xlna.xcore.helper_e)
+wrdata pd_vce.dat qref_vce qref_ve helper_vce helper_ve
 .endc
 
 .end

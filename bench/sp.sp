@@ -57,6 +57,14 @@ let ic2_ma = -1e3 * i(l.xlna.xld2.lcoil)
 let power_mw = 1e3 * (-i(vdd) * v(vdd) - i(vdl) * v(vdd_logic) + i(viref) * v(iref))
 let iref_pin_v = v(iref)
 print ic1_ma ic2_ma power_mw iref_pin_v
+* Errors against the design currents of 3.2 and 4.0 mA, signed
+let ic1_error_pct = 100 * (ic1_ma / 3.2 - 1)
+let ic2_error_pct = 100 * (ic2_ma / 4.0 - 1)
+let bias_error_pct = abs(ic1_error_pct)
+if abs(ic2_error_pct) > bias_error_pct
+  let bias_error_pct = abs(ic2_error_pct)
+end
+print ic1_error_pct ic2_error_pct bias_error_pct
 sp lin 600 0.1e9 60e9 0
 wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc

@@ -51,6 +51,13 @@ let ic2 = -i(l.xlna.xld2.lcoil)
 let vb1 = v(xlna.vb1)
 let vb2 = v(xlna.vb2)
 wrdata wake.dat enable ic1 ic2 vb1 vb2 precharge
+let qref_vce = v(xlna.xcore.qref_c) - v(xlna.xcore.qref_e)
+let qref_ve = v(xlna.xcore.qref_e)
+let helper_vce = v(xlna.xcore.helper_c) - v(xlna.xcore.helper_e)
+let helper_ve = v(xlna.xcore.helper_e)
+let q1_vce = v(xlna.c1) - v(xlna.e1)
+let q2_vce = v(xlna.c2) - v(xlna.e2)
+wrdata wake_vce.dat qref_vce qref_ve helper_vce helper_ve q1_vce ic1 q2_vce ic2
 let vce_q1 = vecmax(v(xlna.c1) - v(xlna.e1))
 let vce_q2 = vecmax(v(xlna.c2) - v(xlna.e2))
 let vce_qref = vecmax(v(xlna.xcore.qref_c) - v(xlna.xcore.qref_e))

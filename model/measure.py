@@ -94,6 +94,39 @@ def mu_factor(s11, s21, s12, s22):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
+def loop_margins(frequency, ratio):
+    """Crossover frequency and phase margin of a return ratio, at its worst crossover.
+
+    The phase is unwrapped from the first point, where the return ratio of a
+    negative-feedback loop lies near 0 degrees. Every downward crossing of unity
+    is judged and the one with the least margin is returned.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != ratio.shape or len(frequency) < 3:
+        raise DataError("a loop gain needs one complex value at each frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(ratio))) or np.any(np.diff(frequency) <= 0):
+        raise DataError("frequencies must rise and every value must be finite")
+    magnitude = np.abs(ratio)
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    if magnitude[0] <= 1:
+        raise DataError("the loop gain is under unity at the start of the sweep")
+    if abs(phase[0]) > 90:
+        raise DataError(f"the loop gain starts at {phase[0]:.0f} degrees, so the loop is not negative feedback there")
+    crossings = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
+    if len(crossings) == 0:
+        raise DataError("the loop gain does not fall to unity within the sweep")
+    worst = None
+    for index in crossings:
+        # Interpolate on log frequency and log magnitude.
+        share = math.log(magnitude[index]) / math.log(magnitude[index] / magnitude[index + 1])
+        log_f = math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index])
+        margin = 180 + phase[index] + share * (phase[index + 1] - phase[index])
+        if worst is None or margin < worst[1]:
+            worst = (math.exp(log_f), float(margin))
+    return worst
+
+
 def db20(value):
     return 20 * np.log10(np.abs(value))
 
@@ -188,6 +221,30 @@ def tone_amplitude(time, value, frequency, start, stop):
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
     (sine, cosine, _), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
     return float(math.hypot(sine, cosine))
+
+
+def vce_while_conducting(time, vce, current, threshold):
+    """Largest Vce while the current exceeds threshold, the current then, and whether it ever did.
+
+    A device that never carries threshold is judged at the instant of its largest
+    current, so the figure is still a measured Vce and never a default.
+    """
+    time = np.asarray(time, dtype=float)
+    vce = np.asarray(vce, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or vce.shape != time.shape or current.shape != time.shape:
+        raise DataError("a waveform needs one Vce and one current at each time point")
+    if not (np.all(np.isfinite(vce)) and np.all(np.isfinite(current))):
+        raise DataError("a Vce or current value is not finite")
+    if threshold <= 0:
+        raise ValueError("the conduction threshold must be positive")
+    conducting = current > threshold
+    if conducting.any():
+        places = np.flatnonzero(conducting)
+        pick = places[np.argmax(vce[places])]
+    else:
+        pick = int(np.argmax(current))
+    return float(vce[pick]), float(current[pick]), float(time[pick]), bool(conducting.any())
 
 
 def _time_mean(time, value):

@@ -19,6 +19,12 @@ CENTRE = 28e9
 SOURCE_OHM = 50.0
 TONE_DBM = -40.0
 
+# Emitter resistors of Qref and QH in bw_bias, which turn the emitter voltage
+# into the emitter current. Conduction starts at 1 uA.
+QREF_EMITTER_OHM = 128.0
+HELPER_EMITTER_OHM = 430.0
+ON_AMPERE = 1e-6
+
 
 def sp(folder):
     data = measure.read_table(folder / "sp.dat", ["frequency", "S_1_1", "S_2_1", "S_1_2", "S_2_2"])
@@ -66,7 +72,37 @@ def wake(folder):
         "residual_vb1_mv": residual["vb1"] * 1e3,
         "residual_vb2_mv": residual["vb2"] * 1e3,
         "residual_mv": max(abs(value) for value in residual.values()) * 1e3,
+    } | fed_vce(folder / "wake_vce.dat", stages=True)
+
+
+def fed_vce(path, stages=False):
+    """Largest Vce of the current-fed npn13G2 (Qref, QH) while conducting, and of the stages if asked."""
+    names = ["time", "qref_vce", "qref_ve", "helper_vce", "helper_ve"]
+    if stages:
+        names += ["q1_vce", "ic1", "q2_vce", "ic2"]
+    data = measure.read_table(path, names)
+    time = data["time"].real
+    devices = {
+        "qref": (data["qref_vce"].real, data["qref_ve"].real / QREF_EMITTER_OHM),
+        "helper": (data["helper_vce"].real, data["helper_ve"].real / HELPER_EMITTER_OHM),
     }
+    figures = {}
+    for name, (vce, current) in devices.items():
+        value, amps, _, _ = measure.vce_while_conducting(time, vce, current, ON_AMPERE)
+        figures[f"{name}_vce_on_v"] = value
+        figures[f"{name}_vce_on_ua"] = amps * 1e6
+    figures["vce_fed_max_v"] = max(figures["qref_vce_on_v"], figures["helper_vce_on_v"])
+    # The stages' bases are fed from low impedance, so their figures gate nothing.
+    for stage in ("q1", "q2") if stages else ():
+        current = data["ic" + stage[1]].real
+        value, amps, _, _ = measure.vce_while_conducting(time, data[f"{stage}_vce"].real, current, ON_AMPERE)
+        figures[f"{stage}_vce_on_v"] = value
+        figures[f"{stage}_vce_on_ma"] = amps * 1e3
+    return figures
+
+
+def pd(folder):
+    return fed_vce(folder / "pd_vce.dat")
 
 
 def function(folder):
@@ -93,7 +129,7 @@ def bias_loop(folder):
     return figures
 
 
-BENCHES = {"sp": sp, "noise": noise, "wake": wake, "function": function, "bias_loop": bias_loop}
+BENCHES = {"sp": sp, "noise": noise, "wake": wake, "pd": pd, "function": function, "bias_loop": bias_loop}
 
 
 def main(argv):

@@ -191,7 +191,24 @@ def test_wake_post_known_answer(tmp_path, monkeypatch):
     table = np.column_stack([time, enable, ic1, ic2, vb1, vb2, precharge])
     header = "time enable ic1 ic2 vb1 vb2 precharge"
     np.savetxt(tmp_path / "wake.dat", table, header=header, comments="")
+    # Qref at 400 uA from 70 ns, QH from 80 ns; both sit at Vce 1.5 V while off.
+    qref_ve = np.where(time >= 70e-9, 51.2e-3, 0.0)
+    helper_ve = np.where(time >= 80e-9, 21.5e-3, 0.0)
+    qref_vce = np.where(time >= 70e-9, 0.8, 1.5)
+    helper_vce = np.where(time >= 80e-9, 0.9 - 0.1 * (time >= 90e-9), 1.5)
+    q1_vce = 1.5 - 100.0 * ic1
+    q2_vce = 1.5 - 80.0 * ic2
+    columns = np.column_stack([time, qref_vce, qref_ve, helper_vce, helper_ve, q1_vce, ic1, q2_vce, ic2])
+    np.savetxt(tmp_path / "wake_vce.dat", columns, comments="",
+               header="time qref_vce qref_ve helper_vce helper_ve q1_vce ic1 q2_vce ic2")
     figures = post.wake(tmp_path)
+    assert figures["qref_vce_on_v"] == pytest.approx(0.8)
+    assert figures["helper_vce_on_v"] == pytest.approx(0.9)
+    assert figures["helper_vce_on_ua"] == pytest.approx(50.0)
+    assert figures["vce_fed_max_v"] == pytest.approx(0.9)
+    assert figures["q1_vce_on_v"] == pytest.approx(1.5, abs=1e-3)
+    # The first sample past enable carries 3.2 uA, the highest Vce while on.
+    assert figures["q1_vce_on_ma"] == pytest.approx(3.2e-3, rel=0.01)
     assert figures["settle_ic1_ns"] == pytest.approx(10 * math.log(50), rel=0.01)
     assert figures["settle_ic2_ns"] == pytest.approx(5 * math.log(50), rel=0.01)
     assert figures["settle_ns"] == pytest.approx(10 * math.log(50), rel=0.01)
@@ -213,3 +230,51 @@ def test_function_post_known_answer(tmp_path, monkeypatch):
     figures = post.function(tmp_path)
     assert figures["tone_gain_db"] == pytest.approx(20.0, abs=0.05)
     assert figures["ready_ns"] == pytest.approx(10.0, abs=0.01)
+
+
+# ---------------------------------------------------------------- Vce while conducting
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vce_while_conducting_skips_the_off_peak(order):
+    time = np.arange(6.0)[::order]
+    vce = np.array([1.7, 1.2, 0.9, 1.1, 0.8, 1.6])[::order]
+    current = np.array([0.0, 2e-6, 5e-6, 3e-6, 9e-6, 0.5e-6])[::order]
+    value, amps, when, conducted = measure.vce_while_conducting(time, vce, current, 1e-6)
+    assert (value, amps, when, conducted) == (1.2, 2e-6, 1.0, True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vce_while_off_is_taken_at_the_largest_current(order):
+    time = np.arange(4.0)[::order]
+    vce = np.array([1.65, 1.40, 1.55, 1.62])[::order]
+    current = np.array([1e-12, 3e-9, 2e-9, 1e-10])[::order]
+    value, amps, _, conducted = measure.vce_while_conducting(time, vce, current, 1e-6)
+    assert (value, amps, conducted) == (1.40, 3e-9, False)
+
+
+@pytest.mark.parametrize("vce, current", [([1.0, 1.1], [2e-6]), ([1.0, float("nan")], [2e-6, 2e-6])])
+def test_vce_while_conducting_rejects_garbled_input(vce, current):
+    with pytest.raises(measure.DataError):
+        measure.vce_while_conducting([0.0, 1.0], vce, current, 1e-6)
+
+
+def test_fed_vce_reads_currents_through_the_emitter_resistors(tmp_path):
+    # QH at 0.8 uA (0.344 mV on 430 ohm) does not conduct; a 215 ohm reading would say 1.6 uA.
+    rows = [
+        "time qref_vce qref_ve helper_vce helper_ve",
+        "0 1.50 0.0 1.70 0.0",
+        "1 1.20 0.128e-3 1.60 0.344e-3",
+        "2 0.90 51.2e-3 0.95 21.5e-3",
+        "3 0.85 51.2e-3 0.90 21.5e-3",
+    ]
+    (tmp_path / "pd_vce.dat").write_text("\n".join(rows) + "\n")
+    figures = post.pd(tmp_path)
+    assert figures["qref_vce_on_v"] == pytest.approx(0.90)
+    assert figures["qref_vce_on_ua"] == pytest.approx(400.0)
+    assert figures["helper_vce_on_v"] == pytest.approx(0.95)
+    assert figures["helper_vce_on_ua"] == pytest.approx(50.0)
+    assert figures["vce_fed_max_v"] == pytest.approx(0.95)
+
+
+def test_pd_post_without_its_file_fails(tmp_path):
+    assert post.main(["post", "pd", str(tmp_path)]) != 0
