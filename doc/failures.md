@@ -28,7 +28,7 @@ The gain peaks near 25.5 GHz at tt rather than 28.5 GHz, and T2 presents 58 + j7
 
 ## 2 Bias, level shifter and precharge
 
-The figures of 2.1 to 2.9 come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. Those of 2.10 to 2.12 come from the sp, wake and function benches run through `signoff sim`.
+The figures of 2.1 to 2.9 come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. Those of 2.10 to 2.14 come from the sp, wake and function benches run through `signoff sim` on the schematic, for 2.13 and 2.14 also from copies of the sp and wake decks with meter sources and extra probes.
 
 ### 2.1 Replica source without a reference
 
@@ -78,6 +78,14 @@ The replica source gate followed vbp, which starts at vdd in power-down and is s
 
 With the precharge working, QH still saturated for about 10 ns at wake (Vce about 0.06 V at ss_cold), because Qref stays off until vb nears its final value and MP2's 400 uA then flows into QH's base. ngspice stopped in that state at ss_hot in the function bench. A clamp from qref_c to vb let the function bench pass at tt but failed the wake bench at ss_cold. The loop is now held while precharge is high: MNC5 clamps qref_c to vss, so QH is off and the replica alone sets the bias nodes. At release Qref is already at its current and the loop takes over without slewing. The wake bench settles in 73 to 82 ns at the five corners (schematic), and the function bench runs at all five.
 
+### 2.13 Helper collector left floating through precharge
+
+With MNC5 holding qref_c at vss, QH was off, MPU2 released helper_c at enable and MPHD carried no current, so helper_c floated. The precharge of vb from 0.47 to 0.92 V coupled it through MPH to 1.750 V at ff_cold, 0.10 V above vdd, and QH turned on from a Vce of 1.749 V with its base fed by MP2. Until QH pulled helper_c down, MPH delivered nothing and ic1 fell to 1.99 mA at 80 ns. An iref unit (MN12, switched by MNS12 on pre) now sinks 50 uA from helper_c during precharge, and the qref_c clamp passes through a diode-connected npn13G2 (QC), so qref_c rests one Vbe up and QH is close to conduction at release. MNC5 is 20 um wide, because at 4 um it dropped 0.35 V at 400 uA and Qref conducted at a Vce of 1.24 V early in precharge. The largest Vce of Qref and QH while conducting is now 1.14 V (QH at ff_hot), and the wake bench settles in 67 to 73 ns at the five corners. QH still takes 5 to 7 ns to relieve the hold unit after release, which leaves a dip of about 9 % in ic1 near 75 ns at tt.
+
+### 2.14 Stage currents low at low supply
+
+The collector currents were 5 to 14 % under 3.2 and 4.0 mA (ic1 2.74 mA at ss_cold, 3.05 mA at tt). Operating points of the sp bench with meter sources at tt, ss_cold and ff_hot split the error at ss_cold into three parts. The bench reference gave 46.8 uA (see 4.4). The x8 units carried 7.5 % less than the iref diode, because their drains sat at 0.33 V against its 0.85 V. MP2 carried 2.4 % less than MP1 at 0.48 V of Vsd against 0.95 V. At tt the three parts were 2.5, 2.6 and 0.7 %. The drain switches of the units are now cascodes biased from vcas (MPK and the narrow diode MNK, off in power-down), and the iref input has a matching cascode (MNS0), so its drain and the units' drains sit at the same voltage, 0.19 to 0.55 V over the corners. MNB keeps iref a diode in power-down. MP1 and MP2 are 400u/1u. A first vcas feed of 2u/2u left the operating point unsolved at ss_cold, and 4u/1u converges at every corner. The sp bench now gives ic1 3.160 to 3.252 mA and ic2 3.915 to 4.083 mA, within 2.2 % at the five corners, at 13.8 mW at tt. Because the iref input now runs at a lower drain voltage, the pin is 7 to 15 mV higher, and the other iref units (bleed and replica feed) carry a few percent more. The wake residual at release moved from -4.6 to +3.5 mV at tt.
+
 ## 3 Sequencer
 
 The figures of this section come from the seq_cosim design deck at tt and from the Icarus testbench.
@@ -111,3 +119,11 @@ With the tone running from the start and a 1 ps step limit, ngspice stopped at a
 ### 4.3 Power-down operating point at -40 C
 
 With every npn13G2 off, the operating point of the pd bench did not converge at ss_cold and ff_cold. The bench now ramps vdd up from 0 in 200 ns, as the supply_order bench does, and reads the current at the end of a 2 us transient.
+
+### 4.4 Bench reference below ground
+
+The figures of this note come from a deck of the mirror alone, with the sign-off tool's header at ss_cold. The bench reference's 4u/1u PMOS diode needed a Vsg of 1.58 V for 50 uA at ss_cold, more than vdd. Only the ideal set current let its gate fall to -0.23 V, and its output delivered 46.6 uA at the 0.85 V pin. The mirror is now 80u/2u. It gives 49.8 uA at 0.85 V at ss_cold, its gate sits 1.03 V below vdd, and it falls to 46 uA at 1.2 V, so its compliance stays real. The bias_loop bench's stepped source has the same sizes.
+
+### 4.5 Small-signal npn13G2 with self-heating
+
+The figures of this note come from the loop_gain bench at tt, from copies of its deck with a DC offset or a step, and from a deck of one npn13G2 with the tt header. Tian's loop gain first read -11900 at 1 Hz, a positive-feedback loop, while a 1 mV offset in the probe source moved the split side by -0.33 uV in two operating points (a return ratio near +3000). A single npn13G2 (Nx=1, 0.37 mA, 128 ohm of emitter degeneration, tt) shows the cause. With the kit's self-heating on, ngspice-45's .ac gives an output conductance of -14.2 uS up to the thermal pole near 33 MHz. .op and a 1 MHz sine in .tran both give +16 uS. The loop_gain bench therefore sets selft=0 on every npn13G2 of its own netlist copy. A 20 uA step drawn from qref_c in a transient at tt overshoots vb by 25.9 % with self-heating and by 23.0 % without, so the thermal network costs a few degrees of the margin that the bench prints. Every other .ac or .sp result below about 100 MHz carries the same error.
