@@ -41,10 +41,10 @@ C {lab_pin.sym} 780 0 0 1 {name=l928 lab=vss}
 T {keeps iref a diode in power-down} 700 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 0 0 0 {name=MPK l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -30 0 1 {name=l929 lab=vdd}
-C {lab_pin.sym} 1120 0 0 0 {name=l930 lab=enb}
+C {lab_pin.sym} 1120 0 0 0 {name=l930 lab=noref}
 C {lab_pin.sym} 1160 30 0 1 {name=l931 lab=vcas}
 C {lab_pin.sym} 1160 0 0 1 {name=l932 lab=vdd}
-T {vcas feed, 4u/1u so vcas is 1.15 V at ss_cold, off in power-down} 1080 55 0 0 0.2 0.2 {}
+T {vcas feed, 4u/1u so vcas is 1.15 V at ss_cold, off without enable or reference} 1080 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 0 0 0 {name=MNK l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 -30 0 1 {name=l933 lab=vcas}
 C {lab_pin.sym} 1500 0 0 0 {name=l934 lab=vcas}
