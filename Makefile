@@ -12,7 +12,7 @@ CONFIGS    := signoff/beam_wake.toml signoff/bw_core.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-BENCHES    := sp noise wake pd supply_order function bias_loop seq_sim
+BENCHES    := sp noise wake pd supply_order function bias_loop loop_gain seq_sim
 
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp

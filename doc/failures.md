@@ -80,11 +80,11 @@ With the precharge working, QH still saturated for about 10 ns at wake (Vce abou
 
 ### 2.13 Helper collector left floating through precharge
 
-With MNC5 holding qref_c at vss, QH was off, MPU2 released helper_c at enable and MPHD carried no current, so helper_c floated. The precharge of vb from 0.47 to 0.92 V coupled it through MPH to 1.750 V at ff_cold, 0.10 V above vdd, and QH turned on from a Vce of 1.749 V with its base fed by MP2. Until QH pulled helper_c down, MPH delivered nothing and ic1 fell to 1.99 mA at 80 ns. An iref unit (MN12, switched by MNS12 on pre) now sinks 50 uA from helper_c during precharge, and the qref_c clamp passes through a diode-connected npn13G2 (QC), so qref_c rests one Vbe up and QH is close to conduction at release. MNC5 is 20 um wide, because at 4 um it dropped 0.35 V at 400 uA and Qref conducted at a Vce of 1.24 V early in precharge. The largest Vce of Qref and QH while conducting is now 1.14 V (QH at ff_hot), and the wake bench settles in 67 to 73 ns at the five corners. QH still takes 5 to 7 ns to relieve the hold unit after release, which leaves a dip of about 9 % in ic1 near 75 ns at tt.
+With MNC5 holding qref_c at vss, QH was off, MPU2 released helper_c at enable and MPHD carried no current, so helper_c floated. The precharge of vb from 0.47 to 0.92 V coupled it through MPH to 1.750 V at ff_cold, 0.10 V above vdd, and QH turned on from a Vce of 1.749 V with its base fed by MP2. Until QH pulled helper_c down, MPH delivered nothing and ic1 fell to 1.99 mA at 80 ns. An iref unit (MN12, switched by MNS12 on pre) now sinks 50 uA from helper_c during precharge, and the qref_c clamp passes through a diode-connected npn13G2 (QC), so qref_c rests one Vbe up and QH is close to conduction at release. MNC5 is 20 um wide, because at 4 um it dropped 0.35 V at 400 uA and Qref conducted at a Vce of 1.24 V early in precharge. The largest Vce of Qref and QH while conducting is now 1.14 V (QH at ff_hot), and the wake bench settles in 67 to 71 ns at the five corners. QH still takes 5 to 7 ns to relieve the hold unit after release, which leaves a dip of about 9 % in ic1 near 75 ns at tt.
 
 ### 2.14 Stage currents low at low supply
 
-The collector currents were 5 to 14 % under 3.2 and 4.0 mA (ic1 2.74 mA at ss_cold, 3.05 mA at tt). Operating points of the sp bench with meter sources at tt, ss_cold and ff_hot split the error at ss_cold into three parts. The bench reference gave 46.8 uA (see 4.4). The x8 units carried 7.5 % less than the iref diode, because their drains sat at 0.33 V against its 0.85 V. MP2 carried 2.4 % less than MP1 at 0.48 V of Vsd against 0.95 V. At tt the three parts were 2.5, 2.6 and 0.7 %. The drain switches of the units are now cascodes biased from vcas (MPK and the narrow diode MNK, off in power-down), and the iref input has a matching cascode (MNS0), so its drain and the units' drains sit at the same voltage, 0.19 to 0.55 V over the corners. MNB keeps iref a diode in power-down. MP1 and MP2 are 400u/1u. A first vcas feed of 2u/2u left the operating point unsolved at ss_cold, and 4u/1u converges at every corner. The sp bench now gives ic1 3.160 to 3.252 mA and ic2 3.915 to 4.083 mA, within 2.2 % at the five corners, at 13.8 mW at tt. Because the iref input now runs at a lower drain voltage, the pin is 7 to 15 mV higher, and the other iref units (bleed and replica feed) carry a few percent more. The wake residual at release moved from -4.6 to +3.5 mV at tt.
+The collector currents were 5 to 14 % under 3.2 and 4.0 mA (ic1 2.74 mA at ss_cold, 3.05 mA at tt). Operating points of the sp bench with meter sources at tt, ss_cold and ff_hot split the error at ss_cold into three parts. The bench reference gave 46.8 uA (see 4.4). The x8 units carried 7.5 % less than the iref diode, because their drains sat at 0.33 V against its 0.85 V. MP2 carried 2.4 % less than MP1 at 0.48 V of Vsd against 0.95 V. At tt the three parts were 2.5, 2.6 and 0.7 %. The drain switches of the units are now cascodes biased from vcas (MPK and the narrow diode MNK, off in power-down), and the iref input has a matching cascode (MNS0), so its drain and the units' drains sit at the same voltage, 0.19 to 0.55 V over the corners. MNB keeps iref a diode in power-down. MP1 and MP2 are 400u/1u. A first vcas feed of 2u/2u left the operating point unsolved at ss_cold, and 4u/1u converges at every corner. The sp bench now gives ic1 3.160 to 3.252 mA and ic2 3.915 to 4.083 mA, within 2.2 % at the five corners, at 13.8 mW at tt. Because the iref input now runs at a lower drain voltage, the pin is 7 to 15 mV higher, and the other iref units (bleed and replica feed) carry a few percent more. The wake residual at release moved from -4.6 to +3.5 mV at tt. A first vcas feed gated by enb drew 14 to 53 uA in the supply_order bench, where the level shifters leave en high with vdd_logic at 0, so the feed is now gated by noref and stays off without the reference.
 
 ## 3 Sequencer
 
