@@ -28,7 +28,7 @@ The gain peaks near 25.5 GHz at tt rather than 28.5 GHz, and T2 presents 58 + j7
 
 ## 2 Bias, level shifter and precharge
 
-The figures of 2.1 to 2.7 and 2.9, and the first two sentences of 2.8, come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. The others come from the sp, wake, function, supply_order and lshift benches run through `signoff sim`, on the schematic, at the corners and deck parameters named.
+The figures of 2.1 to 2.7 and 2.9, and the first two sentences of 2.8, come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. The others come from the sp, wake, function, supply_order and lshift benches run through `signoff sim`, on the schematic, at the corners and deck parameters named, for 2.14 and 2.15 also from copies of the sp and wake decks with meter sources and extra probes.
 
 ### 2.1 Replica source without a reference
 
@@ -84,6 +84,14 @@ With the precharge working, QH still saturated for about 10 ns at wake (Vce abou
 
 With the detector in place and the NMOS cross-couple removed, the en rise at ss_cold with vdd 1.65 V and vdd_logic 1.08 V rose from 2.2 to 3.6 ns, because MN1 on 1.08 V of gate drive barely beat MP1 on 1.65 V. PMOS devices gated by in and in_n in series with the latch pull-ups removed that fight, but the fall of en then waited for in_n and both latch nodes in turn and took 2.8 ns at 1.35 V against 1.08 V. These figures come from the lshift bench with trial netlists that were not kept. The first stage is now an inverter on vdd driven by in directly, whose PMOS turns on with a Vsg of vdd as soon as in falls, so the en fall no longer waits for in_n. The worst edge of en, enb, pre and preb is 1.12 ns (enb rise at ss_cold, 1.35 V against 1.08 V), where the latch gave 2.28 ns (enb fall at ss_cold, 1.65 V against 1.08 V). While in is high MP1 conducts at a Vsg of vdd - vdd_logic, which gives 6 uA for each shifter at ff_hot with 1.65 V against 1.08 V, only while the macro is enabled.
 
+### 2.14 Helper collector left floating through precharge
+
+With MNC5 holding qref_c at vss, QH was off, MPU2 released helper_c at enable and MPHD carried no current, so helper_c floated. The precharge of vb from 0.47 to 0.92 V coupled it through MPH to 1.750 V at ff_cold, 0.10 V above vdd, and QH turned on from a Vce of 1.749 V with its base fed by MP2. Until QH pulled helper_c down, MPH delivered nothing and ic1 fell to 1.99 mA at 80 ns. An iref unit (MN12, switched by MNS12 on pre) now sinks 50 uA from helper_c during precharge, and the qref_c clamp passes through a diode-connected npn13G2 (QC), so qref_c rests one Vbe up and QH is close to conduction at release. MNC5 is 20 um wide, because at 4 um it dropped 0.35 V at 400 uA and Qref conducted at a Vce of 1.24 V early in precharge. The largest Vce of Qref and QH while conducting is now 1.14 V (QH at ff_hot), and the wake bench settles in 67 to 71 ns at the five corners. QH still takes 5 to 7 ns to relieve the hold unit after release, which leaves a dip of about 9 % in ic1 near 75 ns at tt.
+
+### 2.15 Stage currents low at low supply
+
+The collector currents were 5 to 14 % under 3.2 and 4.0 mA (ic1 2.74 mA at ss_cold, 3.05 mA at tt). Operating points of the sp bench with meter sources at tt, ss_cold and ff_hot split the error at ss_cold into three parts. The bench reference gave 46.8 uA (see 4.4). The x8 units carried 7.5 % less than the iref diode, because their drains sat at 0.33 V against its 0.85 V. MP2 carried 2.4 % less than MP1 at 0.48 V of Vsd against 0.95 V. At tt the three parts were 2.5, 2.6 and 0.7 %. The drain switches of the units are now cascodes biased from vcas (MPK and the narrow diode MNK, off in power-down), and the iref input has a matching cascode (MNS0), so its drain and the units' drains sit at the same voltage, 0.19 to 0.55 V over the corners. MNB keeps iref a diode in power-down. MP1 and MP2 are 400u/1u. A first vcas feed of 2u/2u left the operating point unsolved at ss_cold, and 4u/1u converges at every corner. The sp bench now gives ic1 3.160 to 3.252 mA and ic2 3.915 to 4.083 mA, within 2.2 % at the five corners, at 13.8 mW at tt. Because the iref input now runs at a lower drain voltage, the pin is 7 to 15 mV higher, and the other iref units (bleed and replica feed) carry a few percent more. The wake residual at release moved from -4.6 to +3.5 mV at tt. A first vcas feed gated by enb drew 14 to 53 uA in the supply_order bench, where the level shifters leave en high with vdd_logic at 0, so the feed is now gated by noref and stays off without the reference.
+
 ## 3 Sequencer
 
 The figures of this section come from the seq_cosim design deck at tt and from the Icarus testbench.
@@ -117,3 +125,11 @@ With the tone running from the start and a 1 ps step limit, ngspice stopped at a
 ### 4.3 Power-down operating point at -40 C
 
 With every npn13G2 off, the operating point of the pd bench did not converge at ss_cold and ff_cold. The bench now ramps vdd up from 0 in 200 ns, as the supply_order bench does, and reads the current at the end of a 2 us transient.
+
+### 4.4 Bench reference below ground
+
+The figures of this note come from a deck of the mirror alone, with the sign-off tool's header at ss_cold. The bench reference's 4u/1u PMOS diode needed a Vsg of 1.58 V for 50 uA at ss_cold, more than vdd. Only the ideal set current let its gate fall to -0.23 V, and its output delivered 46.6 uA at the 0.85 V pin. The mirror is now 80u/2u. It gives 49.8 uA at 0.85 V at ss_cold, its gate sits 1.03 V below vdd, and it falls to 46 uA at 1.2 V, so its compliance stays real. The bias_loop bench's stepped source has the same sizes.
+
+### 4.5 Small-signal npn13G2 with self-heating
+
+The figures of this note come from the loop_gain bench at tt, from copies of its deck with a DC offset or a step, and from a deck of one npn13G2 with the tt header. Tian's loop gain first read -11900 at 1 Hz, a positive-feedback loop, while a 1 mV offset in the probe source moved the split side by -0.33 uV in two operating points (a return ratio near +3000). A single npn13G2 (Nx=1, 0.37 mA, 128 ohm of emitter degeneration, tt) shows the cause. With the kit's self-heating on, ngspice-45's .ac gives an output conductance of -14.2 uS up to the thermal pole near 33 MHz. .op and a 1 MHz sine in .tran both give +16 uS. The loop_gain bench therefore sets selft=0 on every npn13G2 of its own netlist copy. A 20 uA step drawn from qref_c in a transient at tt overshoots vb by 25.9 % with self-heating and by 23.0 % without, so the thermal network costs a few degrees of the margin that the bench prints. Every other .ac or .sp result below about 100 MHz carries the same error.
