@@ -17,7 +17,7 @@ BENCHES    := sp noise wake pd supply_order function bias_loop loop_gain seq_sim
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlists spiceinit layout plot sim test design clean
+.PHONY: all netlists spiceinit layout plot sim crossings test design clean
 
 all: netlists spiceinit build/seq/bw_seq.vvp
 
@@ -94,6 +94,28 @@ sim: all
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # Every configuration runs, and the target fails if any of them failed.
+# ---------------------------------------------------------------- crossings
+# Each block's shortest bench, once, at the crossings of the ranges: slow
+# and cold or hot at 1.65 V, fast and cold or hot at 1.35 V, and slow
+# transistors with best-case passives or fast with worst-case ones at both
+# temperatures. A corner+V run is the locked corner with vdd at V. The level
+# shifters' bench sweeps vdd and vdd_logic itself.
+# The figures are recorded in doc/crossings.md.
+CROSS_BENCHES := sp noise loop_gain pd lshift wake
+CROSS_CORNERS := ss_cold+1.65 ss_hot+1.65 ff_cold+1.35 ff_hot+1.35 \
+                 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSS_RUNS    := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),build/crossings/$(bench)@$(corner).log))
+
+crossings: $(CROSS_RUNS)
+	@grep -h '^[a-z_]* [a-z_]*: ' $(CROSS_RUNS)
+
+build/crossings/%.log: all
+	mkdir -p build/crossings
+	bench=$$(echo '$*' | cut -d@ -f1); spot=$$(echo '$*' | cut -d@ -f2); \
+	corner=$${spot%%+*}; supply=$$(echo "$$spot" | sed -n 's/^[^+]*+//p'); \
+	$(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 $${supply:+--at vdd=$$supply} > $@.part 2>&1 \
+	    || { tail -20 $@.part; exit 1; }; mv $@.part $@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
