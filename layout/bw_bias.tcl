@@ -11,52 +11,8 @@ set width   130.0
 set height  64.0
 
 # ---------------------------------------------------------------- helpers
-proc stripe {name index} {
-    return [lindex [lindex $::mos($name) 0] $index]
-}
-
 proc gate_y {name} {
     return [lindex $::mos($name) 3]
-}
-
-# A metal2 strap at height y with via1 on the listed stripes only. It
-# reaches 0.25 um past the outer vias, and further to every x in reach.
-proc strap {name indices y width {reach {}}} {
-    set xs {}
-    foreach index $indices {
-        lappend xs [stripe $name $index]
-    }
-    set xs [lsort -real $xs]
-    set x1 [expr {[lindex $xs 0] - 0.25}]
-    set x2 [expr {[lindex $xs end] + 0.25}]
-    foreach x $reach {
-        set x1 [expr {min($x1, $x)}]
-        set x2 [expr {max($x2, $x)}]
-    }
-    hwire 2 $x1 $x2 $y $width
-    foreach x $xs {
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    }
-}
-
-# Cuts on one stripe from metal1 up to level n
-proc tap_stripe {name index y level} {
-    set x [stripe $name $index]
-    stack [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] 1 $level
-    return $x
-}
-
-# Cuts from the generator's metal2 on a resistor head up to level n. The kit's
-# rppd already carries via1 and metal2 on its heads, and a second via1 array
-# there would break the via spacing.
-proc head {name end level} {
-    lassign $::res($name) x1 x2 bottom top
-    set y [expr {$end ? $top : $bottom}]
-    rect m2 [expr {$x1 + 0.05}] [expr {$y - 0.23}] [expr {$x2 - 0.05}] [expr {$y + 0.23}]
-    if {$level > 2} {
-        stack [expr {$x1 + 0.10}] [expr {$y - 0.13}] [expr {$x2 - 0.10}] [expr {$y + 0.13}] 2 $level
-    }
-    return $y
 }
 
 # A drain stripe lifted to metal3 and carried up to y2
@@ -72,18 +28,6 @@ proc gate_down {name net side} {
     via $x $y 2 3
     vwire 3 $x $::track($net) $y 0.3
     via $x $::track($net) 2 3
-}
-
-proc ptap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x2 - 0.08}] [expr {$y2 - 0.08}]
-    rect m1  [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect nsd $x1 $y1 $x2 $y2
-    rect nsc [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x2 - 0.08}] [expr {$y2 - 0.08}]
-    rect m1  [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
 }
 
 # ---------------------------------------------------------------- heights
@@ -444,7 +388,7 @@ via $leg_x $helper_strap_y 1 2
 # qref_b from the base of Qref to RB, below the heads of RE and REH
 lassign $::npn(qref) left right base
 set leg_x [expr {$left + 0.925}]
-set bottom [head rb 0 2]
+set bottom [res_head rb 0 2]
 set y [expr {$ground_y + 0.95}]
 rect m1 [expr {$leg_x - 0.5}] [expr {$y - 0.2}] [expr {$leg_x + 0.5}] [expr {$base + 0.12}]
 via $leg_x $y 1 2
@@ -455,7 +399,7 @@ rect m2 [lindex $::res(rb) 0] $y [lindex $::res(rb) 1] $bottom
 # is part of the mirror's degeneration, so it gets a full via array.
 lassign $::npn(qref) left right base emitter
 stack [expr {$left + 0.1}] [expr {$emitter - 0.66}] [expr {$right - 0.1}] [expr {$emitter + 0.66}] 2 3
-set top [head re 1 3]
+set top [res_head re 1 3]
 rect m3 $left [expr {$top - 0.23}] [lindex $::res(re) 1] [expr {$emitter + 0.76}]
 name qref_e 3 [expr {$right + 1.0}] $top
 
@@ -467,7 +411,7 @@ foreach {name y} [list qh $helper_e_y qc $clamp_e_y] {
     set x [expr {$left + 0.925}]
     stack [expr {$x - 0.6}] [expr {$y - 0.13}] [expr {$x + 0.6}] [expr {$y + 0.13}] 2 4
 }
-set top [head reh 1 4]
+set top [res_head reh 1 4]
 lassign $::res(reh) x1 x2
 set x [expr {($x1 + $x2) / 2.0}]
 hwire 4 [expr {[lindex $::npn(qh) 0] + 0.225}] [expr {$x + 0.2}] $helper_e_y 0.4
@@ -485,19 +429,19 @@ name pre 3 $x [expr {$height - 0.3}]
 
 # vb: RB above, RF1 and RF2 below
 set vb_x 93.9
-head rf1 0 2
-head rf2 0 2
+res_head rf1 0 2
+res_head rf2 0 2
 hwire 2 [expr {$vb_x - 0.2}] [lindex $::res(rf2) 1] $bottom 0.3
 vwire 3 $vb_x $track(vb) $height 0.3
 via $vb_x $track(vb) 2 3
 via $vb_x $bottom 2 3
-set top [head rb 1 3]
+set top [res_head rb 1 3]
 rect m3 [lindex $::res(rb) 0] [expr {$top - 0.23}] [expr {$vb_x + 0.15}] [expr {$top + 0.23}]
 name vb 3 $vb_x [expr {$height - 0.3}]
 
 # Filtered outputs
 foreach {name net} {rf1 vb1 rf2 vb2} {
-    set top [head $name 1 3]
+    set top [res_head $name 1 3]
     lassign $::res($name) x1 x2
     set x [expr {($x1 + $x2) / 2.0}]
     vwire 3 $x $top $height 0.3

@@ -179,6 +179,52 @@ proc mos_gate {name side} {
     return [list $x $y]
 }
 
+# The centre of stripe i of a MOS
+proc stripe {name index} {
+    return [lindex [lindex $::mos($name) 0] $index]
+}
+
+# A metal2 strap at height y with via1 on the listed stripes only. It
+# reaches 0.25 um past the outer vias, and further to every x in reach.
+proc strap {name indices y width {reach {}}} {
+    set xs {}
+    foreach index $indices {
+        lappend xs [stripe $name $index]
+    }
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.25}]
+    set x2 [expr {[lindex $xs end] + 0.25}]
+    foreach x $reach {
+        set x1 [expr {min($x1, $x)}]
+        set x2 [expr {max($x2, $x)}]
+    }
+    hwire 2 $x1 $x2 $y $width
+    foreach x $xs {
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+}
+
+# Cuts on one stripe from metal1 up to level n
+proc tap_stripe {name index y level} {
+    set x [stripe $name $index]
+    stack [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] 1 $level
+    return $x
+}
+
+# ---------------------------------------------------------------- taps
+# A p+ substrate tap or an n+ well tap, with its contacts and metal1
+proc ptap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x2 - 0.08}] [expr {$y2 - 0.08}]
+    rect m1  [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+}
+
+proc ntap {x1 y1 x2 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    rect nsc [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x2 - 0.08}] [expr {$y2 - 0.08}]
+    rect m1  [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+}
+
 # ---------------------------------------------------------------- passives
 # An rppd from the kit's generator, its length running up. ::res(NAME) holds
 # the left and right ends of its contact heads and the centres of the bottom
@@ -193,11 +239,16 @@ proc res {name w l x y} {
 }
 
 # Cuts from the bottom (end 0) or top (end 1) head of a resistor up to metal
-# level n, across the head. Returns the head's centre height.
+# level n, across the head. The kit's rppd already carries via1 and metal2 on
+# its heads, and a second via1 array there would break the via spacing, so
+# the stack starts from that metal2. Returns the head's centre height.
 proc res_head {name end level} {
     lassign $::res($name) x1 x2 bottom top
     set y [expr {$end ? $top : $bottom}]
-    stack [expr {$x1 + 0.10}] [expr {$y - 0.13}] [expr {$x2 - 0.10}] [expr {$y + 0.13}] 1 $level
+    rect m2 [expr {$x1 + 0.05}] [expr {$y - 0.23}] [expr {$x2 - 0.05}] [expr {$y + 0.23}]
+    if {$level > 2} {
+        stack [expr {$x1 + 0.10}] [expr {$y - 0.13}] [expr {$x2 - 0.10}] [expr {$y + 0.13}] 2 $level
+    }
     return $y
 }
 
