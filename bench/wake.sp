@@ -45,12 +45,14 @@ xlna rf_in rf_out vdd vdd_logic 0 iref bias_en precharge bw_lna
 set wr_singlescale
 set wr_vecnames
 save enable precharge ready xlna.vb1 xlna.vb2 xlna.c1 xlna.e1 xlna.c2 xlna.e2 xlna.xcore.qref_c xlna.xcore.qref_e xlna.xcore.helper_c xlna.xcore.helper_e xlna.xcore.replica xlna.xcore.replica_e l.xlna.xt2.lpri#branch l.xlna.xld2.lcoil#branch
+save iref
 tran 10p 420n
 let ic1 = -i(l.xlna.xt2.lpri)
 let ic2 = -i(l.xlna.xld2.lcoil)
 let vb1 = v(xlna.vb1)
 let vb2 = v(xlna.vb2)
 wrdata wake.dat enable ic1 ic2 vb1 vb2 precharge
+wrdata wake_release.dat ready iref
 let vce_q1 = vecmax(v(xlna.c1) - v(xlna.e1))
 let vce_q2 = vecmax(v(xlna.c2) - v(xlna.e2))
 let vce_qref = vecmax(v(xlna.xcore.qref_c) - v(xlna.xcore.qref_e))

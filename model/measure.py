@@ -190,6 +190,31 @@ def tone_amplitude(time, value, frequency, start, stop):
     return float(math.hypot(sine, cosine))
 
 
+def largest_departure(time, value, start, stop, final):
+    """Signed value - final of the point farthest from final between start and stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or np.any(np.diff(time) <= 0):
+        raise DataError("a waveform needs rising time points and one value at each")
+    if not time[0] <= start < stop <= time[-1]:
+        raise DataError("the window lies outside the run")
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise DataError("the window holds fewer than two points")
+    departure = value[window] - final
+    return float(departure[np.argmax(np.abs(departure))])
+
+
+def tail_mean(time, value, window):
+    """Time-weighted mean over the last window seconds of a run."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time[-1] - time[0] <= window:
+        raise DataError("the run is shorter than the final window")
+    tail = time >= time[-1] - window
+    return _time_mean(time[tail], value[tail])
+
+
 def _time_mean(time, value):
     if len(time) < 2:
         return float(value.mean())

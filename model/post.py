@@ -18,6 +18,7 @@ BAND = (26e9, 30e9)
 CENTRE = 28e9
 SOURCE_OHM = 50.0
 TONE_DBM = -40.0
+RELEASE_WINDOW = 30e-9
 
 
 def sp(folder):
@@ -58,7 +59,7 @@ def wake(folder):
     # the bleed and base currents, while one left low is driven by the loop.
     tail = time >= time[-1] - 20e-9
     residual = {name: np.interp(released, time, data[name].real) - np.mean(data[name].real[tail]) for name in ("vb1", "vb2")}
-    return {
+    figures = {
         "settle_ic1_ns": settle[0] * 1e9,
         "settle_ic2_ns": settle[1] * 1e9,
         "settle_ns": max(settle) * 1e9,
@@ -67,6 +68,23 @@ def wake(folder):
         "residual_vb2_mv": residual["vb2"] * 1e3,
         "residual_mv": max(abs(value) for value in residual.values()) * 1e3,
     }
+
+    # Currents and reference after release
+    for name in ("ic1", "ic2"):
+        final = measure.tail_mean(time, data[name].real, 20e-9)
+        departure = measure.largest_departure(time, data[name].real, released, released + RELEASE_WINDOW, final)
+        figures[f"{name}_release_pct"] = departure / final * 100
+    release_data = measure.read_table(folder / "wake_release.dat", ["time", "ready", "iref"])
+    release_time = release_data["time"].real
+    iref = release_data["iref"].real
+    final = measure.tail_mean(release_time, iref, 20e-9)
+    figures["iref_release_mv"] = measure.largest_departure(release_time, iref, released, released + RELEASE_WINDOW, final) * 1e3
+
+    # Ready against settling
+    ready = measure.crossing_time(release_time, release_data["ready"].real, logic / 2, after=enabled)
+    figures["ready_ns"] = (ready - enabled) * 1e9
+    figures["ready_margin_ns"] = figures["ready_ns"] - figures["settle_ns"]
+    return figures
 
 
 def function(folder):

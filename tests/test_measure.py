@@ -176,29 +176,87 @@ def test_noise_post_squares_the_spectrum(tmp_path):
     assert figures["nf_28g_db"] == pytest.approx(6.02, abs=0.01)
 
 
-def test_wake_post_known_answer(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD_LOGIC", "1.2")
+def write_wake_run(folder, ready_at=90e-9, with_release=True):
+    """A wake run with known settling, residuals and release departures."""
     time = np.linspace(0, 420e-9, 42001)
     after = np.clip(time - 20e-9, 0, None)
     enable = np.where(time >= 20e-9, 1.2, 0.0)
     precharge = np.where((time >= 20e-9) & (time < 65e-9), 1.2, 0.0)
     ic1 = 3.2e-3 * (1 - np.exp(-after / 10e-9))
-    ic2 = 4.0e-3 * (1 - np.exp(-after / 5e-9))
-    # vb1 is 4 mV high at release and vb2 2 mV low, both decaying.
+    # ic2 dips by 10 % at 75 ns, iref rises by 4 mV at 70 ns, both inside the 30 ns after release.
+    ic2 = 4.0e-3 * (1 - np.exp(-after / 5e-9)) * (1 - 0.1 * np.exp(-(((time - 75e-9) / 1e-9) ** 2)))
+    iref = 0.76 + 4e-3 * np.exp(-(((time - 70e-9) / 1e-9) ** 2))
     since = np.clip(time - 65e-9, 0, None)
     vb1 = 0.92 + 4e-3 * np.exp(-since / 10e-9)
     vb2 = 0.93 - 2e-3 * np.exp(-since / 10e-9)
-    table = np.column_stack([time, enable, ic1, ic2, vb1, vb2, precharge])
-    header = "time enable ic1 ic2 vb1 vb2 precharge"
-    np.savetxt(tmp_path / "wake.dat", table, header=header, comments="")
+    np.savetxt(folder / "wake.dat", np.column_stack([time, enable, ic1, ic2, vb1, vb2, precharge]),
+               header="time enable ic1 ic2 vb1 vb2 precharge", comments="")
+    if with_release:
+        ready = np.where(time >= ready_at, 1.2, 0.0) if ready_at else np.zeros_like(time)
+        np.savetxt(folder / "wake_release.dat", np.column_stack([time, ready, iref]),
+                   header="time ready iref", comments="")
+
+
+def test_wake_post_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD_LOGIC", "1.2")
+    write_wake_run(tmp_path)
     figures = post.wake(tmp_path)
+    # ic2 leaves its 2 % band again in the dip, until about 76.6 ns.
     assert figures["settle_ic1_ns"] == pytest.approx(10 * math.log(50), rel=0.01)
-    assert figures["settle_ic2_ns"] == pytest.approx(5 * math.log(50), rel=0.01)
-    assert figures["settle_ns"] == pytest.approx(10 * math.log(50), rel=0.01)
+    assert 55 < figures["settle_ic2_ns"] < 58
+    assert figures["settle_ns"] == pytest.approx(figures["settle_ic2_ns"])
     assert figures["release_ns"] == pytest.approx(45, abs=0.02)
     assert figures["residual_vb1_mv"] == pytest.approx(4.0, rel=0.01)
     assert figures["residual_vb2_mv"] == pytest.approx(-2.0, rel=0.01)
     assert figures["residual_mv"] == pytest.approx(4.0, rel=0.01)
+    # ic1 is still exp(-4.5) low at release.
+    assert figures["ic1_release_pct"] == pytest.approx(-100 * math.exp(-4.5), rel=0.02)
+    assert figures["ic2_release_pct"] == pytest.approx(-10.0, rel=0.01)
+    assert figures["iref_release_mv"] == pytest.approx(4.0, rel=0.01)
+    assert figures["ready_ns"] == pytest.approx(70.0, abs=0.02)
+    assert figures["ready_margin_ns"] == pytest.approx(70.0 - figures["settle_ns"], abs=1e-9)
+
+
+def test_wake_post_ready_before_settling_is_negative(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD_LOGIC", "1.2")
+    write_wake_run(tmp_path, ready_at=50e-9)
+    figures = post.wake(tmp_path)
+    assert figures["ready_margin_ns"] == pytest.approx(30.0 - figures["settle_ns"], abs=1e-9)
+    assert figures["ready_margin_ns"] < -20
+
+
+@pytest.mark.parametrize("ready_at, with_release", [(None, True), (90e-9, False)])
+def test_wake_post_without_ready_fails(tmp_path, monkeypatch, ready_at, with_release):
+    monkeypatch.setenv("SIGNOFF_VDD_LOGIC", "1.2")
+    write_wake_run(tmp_path, ready_at=ready_at, with_release=with_release)
+    with pytest.raises(measure.DataError):
+        post.wake(tmp_path)
+    assert post.main(["post", "wake", str(tmp_path)]) != 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_departure_keeps_sign_in_both_orders(order):
+    time = np.linspace(0, 10, 11)
+    values = np.array([0, 0, 3, 0, -5, 0, 2, 0, 0, 0, 0], dtype=float)
+    assert measure.largest_departure(time, 1.0 + values[::order], 1.0, 9.0, 1.0) == pytest.approx(-5.0)
+    assert measure.largest_departure(time, 1.0 - values[::order], 1.0, 9.0, 1.0) == pytest.approx(5.0)
+    # A window that leaves out the largest point picks the next one.
+    assert measure.largest_departure(time, 1.0 + values, 0.0, 3.5, 1.0) == pytest.approx(3.0)
+
+
+def test_largest_departure_window_outside_run_fails():
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(measure.DataError):
+        measure.largest_departure(time, np.zeros(11), 5.0, 12.0, 0.0)
+
+
+def test_tail_mean_weights_by_time():
+    time = np.array([0.0, 1.0, 2.0, 2.1, 3.0])
+    value = np.array([9.0, 9.0, 1.0, 3.0, 3.0])
+    # Over the last second: 1 to 3 between 2.0 and 2.1 s, then 3. The points before 2 s are outside.
+    assert measure.tail_mean(time, value, 1.0) == pytest.approx((0.1 * 2.0 + 0.9 * 3.0) / 1.0)
+    with pytest.raises(measure.DataError):
+        measure.tail_mean(time, value, 5.0)
 
 
 def test_function_post_known_answer(tmp_path, monkeypatch):
