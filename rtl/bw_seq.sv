@@ -6,7 +6,7 @@
 
 module bw_seq #(
   parameter int PRECHARGE_CYCLES = 6,
-  parameter int SETTLE_CYCLES    = 4
+  parameter int SETTLE_CYCLES    = 9
 ) (
   input  logic clk,
   input  logic rst_n,

@@ -10,7 +10,7 @@ module bw_seq_tb;
   localparam real HALF_PERIOD     = 2.5;
   localparam int  SYNC_EDGES      = 3;
   localparam int  MAIN_PRECHARGE  = 6;
-  localparam int  MAIN_SETTLE     = 4;
+  localparam int  MAIN_SETTLE     = 9;
   localparam int  SHORT_PRECHARGE = 3;
   localparam int  SHORT_SETTLE    = 2;
   localparam int  WAKE_EDGES      = SYNC_EDGES + MAIN_PRECHARGE + MAIN_SETTLE;
