@@ -2,7 +2,7 @@ beam-wake function bench: wake, ready, then a 28 GHz tone
 * ============================================================================
 * function.sp  whole macro wakes and amplifies a -40 dBm tone
 * ============================================================================
-* The tone starts at 80 ns, after ready, at a zero crossing. Its gain is
+* The tone starts at 100 ns, after ready, at a zero crossing. Its gain is
 * fitted over the last 2 ns. The step limit is that of the wake bench, and
 * the tone sets finer steps through the truncation error.
 
@@ -13,7 +13,7 @@ beam-wake function bench: wake, ready, then a 28 GHz tone
 
 .param vdd_logic=1.2
 .param t_enable=5n
-.param t_tone=80n
+.param t_tone=100n
 .param tone_emf={2*sqrt(2*50*1e-7)}
 
 * ---------------------------------------------------------------- supplies
