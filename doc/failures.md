@@ -28,7 +28,7 @@ The gain peaks near 25.5 GHz at tt rather than 28.5 GHz, and T2 presents 58 + j7
 
 ## 2 Bias, level shifter and precharge
 
-The figures of 2.1 to 2.9 come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. Those of 2.10 to 2.12 come from the sp, wake and function benches run through `signoff sim`.
+The figures of 2.1 to 2.9 come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. Those of 2.10 to 2.12, and the bench figures of 2.13 to 2.15, come from the sp, wake and function benches run through `signoff sim` on the schematic. The other figures of 2.13 to 2.15 come from copies of the wake bench with extra probes, and from a deck of bw_settle alone with its filter capacitors and a held vb, that were not kept.
 
 ### 2.1 Replica source without a reference
 
@@ -78,9 +78,27 @@ The replica source gate followed vbp, which starts at vdd in power-down and is s
 
 With the precharge working, QH still saturated for about 10 ns at wake (Vce about 0.06 V at ss_cold), because Qref stays off until vb nears its final value and MP2's 400 uA then flows into QH's base. ngspice stopped in that state at ss_hot in the function bench. A clamp from qref_c to vb let the function bench pass at tt but failed the wake bench at ss_cold. The loop is now held while precharge is high: MNC5 clamps qref_c to vss, so QH is off and the replica alone sets the bias nodes. At release Qref is already at its current and the loop takes over without slewing. The wake bench settles in 73 to 82 ns at the five corners (schematic), and the function bench runs at all five.
 
+### 2.13 Replica feed left on after release
+
+The 20 iref units of the replica feed were steered into a spare diode after release, which cost 1.34 mW at tt (sp bench, 13.05 mW). The feed gate is now a net of its own, joined to iref by MPF during power-down and precharge. After the switches open, MPF isolates it and the drain is then cut, so the charge that the units take on turning off stays on their own gate. The sp bench reads 11.71 mW at tt.
+
+MPF first had its well on vdd. Body effect then held the feed gate 60 mV above iref, and the source gave 6.1 mA in place of 4 mA at tt. Its well is on iref. The half-size dummies on both sides of MPF left a net charge of 8.6 mV on iref when they switched with MPF, and a 16 to 19 mV spike of 1 ns when they switched after it. MPL3 now raises the MPF gate in about 5 ns, and the largest departure of iref in the 30 ns after release is +5.8 to +11.0 mV at the five corners, in two lobes of opposite sign a few nanoseconds wide. A slower gate (0.5u/2u) let the drain cut overlap MPF, which pulled iref down by 7.7 mV and stretched the wake to 100.9 ns at ss_hot.
+
+### 2.14 Precharge that ended early
+
+At ss_cold and ss_hot, vb1 came within 5 mV of its final value 69 and 70 ns after enable, after the release at 45 ns. The NMOS switches lost their gate drive above about 0.45 V, and the PMOS switches, with a source-gate voltage of only the replica voltage, carried about 1 mA each while the replica diode took the rest of the source current. The NMOS switch gates are now bootstrapped by CB to 2.6 V at ss_cold and 3.1 V at ff for a bulk phase that RT and CT end 11 ns (tt) to 18 ns (ss) after precharge rises. vb1 then comes within 5 mV of final 25 to 36 ns after enable, and the PMOS switches finish alone, so the charge that the NMOS switches release on turning off is returned before the release.
+
+The release residual then showed a second fault. MNRS dropped 0.32 V at ss_hot, so the feed units ran at 0.18 V drain and gave 0.82 mA, and MPS gave 80 % of its nominal current while Qref got 87 %. With a 200 ns precharge the replica settled 11.7 mV (ss_hot) and 5.7 mV (ff_hot) below the final vb1. At 30 ns the enable kick on iref still raised the feed by 6 to 12 %, which had hidden most of this. MNRS is five times wider, so the feed units share the drain voltage of the x8 units, and MPRD sets MPS to 3.85 times the feed. The residual at release is now -0.5 to -2.4 mV at the five corners (wake bench), from -4.5 mV at tt and -10 mV at ss_hot.
+
+A capacitor from the feed gate to the falling released node was tried against the kick. It cancelled the kick at tt but overcompensated at ss, where the feed then started 30 % low and slowed the bulk charge, so it was removed. The charge that the PMOS switches and their dummies inject on release still ranges from -3.2 mV (ss_cold) to +1.8 mV (ff_hot), measured with bw_settle alone.
+
+### 2.15 Operating point that fell back to a transient one
+
+With the new driver, dynamic gmin, true gmin and source stepping all failed in the sp bench at tt, which then took its operating point from a transient one, and the wake bench stopped at tt with a time step too small. Which change tipped it varied without a pattern (leaving out MPBT made it converge, driving the switch gates from a plain inverter did not), and itl1=300, gminsteps=100 and srcsteps=100 did not help. A 1 Tohm shunt on every node (rshunt in the [spice] options) lets dynamic gmin stepping complete in the sp and wake benches at all five corners. A megohm PMOS from iref to the feed gate, tried first, leaked the charge of the drain cut back into iref and stretched the wake at tt to 81 ns, so it was removed.
+
 ## 3 Sequencer
 
-The figures of this section come from the seq_cosim design deck at tt and from the Icarus testbench.
+The figures of this section come from the seq_cosim design deck at tt and from the Icarus testbench, except those of 3.5, which come from the wake bench run through `signoff sim`.
 
 ### 3.1 Precharge of half length in co-simulation
 
@@ -98,6 +116,10 @@ With enable held low from time zero, the synchroniser's clear (rst_n and enable)
 
 ngspice lowers the case of the sim_args path, and a missing file gives only a warning while the outputs stay low. The file name is all lower case, the sign-off tool links the file into each run folder, and the benches' measures fail when the sequencer does not run.
 
+### 3.5 Ready before the bias had settled
+
+With four settle cycles, ready rose 65.1 ns after enable, while both collector currents reached 2 % only 72.8 to 81.6 ns after enable, and ic1 was still 15 % low at ready at tt. The function row could not see this, because it measures its tone 45 ns after ready. SETTLE_CYCLES is now 9, so ready rises 90.1 ns after enable. The wake bench prints ready minus settling, which is 7.0 ns at ss_cold and 13.2 to 23.9 ns at the other corners, and a project row holds it at zero or more.
+
 ## 4 Benches
 
 ### 4.1 Noise figure off by a square
@@ -106,7 +128,7 @@ ngspice gives noise spectra in V/sqrt(Hz). The noise post script squares inoise_
 
 ### 4.2 Function bench stopped during the wake
 
-With the tone running from the start and a 1 ps step limit, ngspice stopped at a clock edge during the wake, with QH saturated (see 2.12). As planned, the tone now starts after ready, at 80 ns, and the step limit is the wake bench's 10 ps, so the tone alone sets finer steps through the truncation error.
+With the tone running from the start and a 1 ps step limit, ngspice stopped at a clock edge during the wake, with QH saturated (see 2.12). As planned, the tone now starts after ready, at 100 ns since 3.5, and the step limit is the wake bench's 10 ps, so the tone alone sets finer steps through the truncation error.
 
 ### 4.3 Power-down operating point at -40 C
 
