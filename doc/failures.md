@@ -28,7 +28,7 @@ The gain peaks near 25.5 GHz at tt rather than 28.5 GHz, and T2 presents 58 + j7
 
 ## 2 Bias, level shifter and precharge
 
-The figures of 2.1 to 2.9 come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. Those of 2.10 to 2.12, and the bench figures of 2.13 to 2.15, come from the sp, wake and function benches run through `signoff sim` on the schematic. The other figures of 2.13 to 2.15 come from copies of the wake bench with extra probes, and from a deck of bw_settle alone with its filter capacitors and a held vb, that were not kept.
+The figures of 2.1 to 2.9 come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. Those of 2.10 to 2.12, and the bench figures of 2.13 to 2.16, come from the sp, wake and function benches run through `signoff sim` on the schematic. The other figures of 2.13 to 2.16 come from copies of the wake bench with extra probes, and from a deck of bw_settle alone with its filter capacitors and a held vb, that were not kept.
 
 ### 2.1 Replica source without a reference
 
@@ -88,13 +88,17 @@ MPF first had its well on vdd. Body effect then held the feed gate 60 mV above i
 
 At ss_cold and ss_hot, vb1 came within 5 mV of its final value 69 and 70 ns after enable, after the release at 45 ns. The NMOS switches lost their gate drive above about 0.45 V, and the PMOS switches, with a source-gate voltage of only the replica voltage, carried about 1 mA each while the replica diode took the rest of the source current. The NMOS switch gates are now bootstrapped by CB to 2.6 V at ss_cold and 3.1 V at ff for a bulk phase that RT and CT end 11 ns (tt) to 18 ns (ss) after precharge rises. vb1 then comes within 5 mV of final 25 to 36 ns after enable, and the PMOS switches finish alone, so the charge that the NMOS switches release on turning off is returned before the release.
 
-The release residual then showed a second fault. MNRS dropped 0.32 V at ss_hot, so the feed units ran at 0.18 V drain and gave 0.82 mA, and MPS gave 80 % of its nominal current while Qref got 87 %. With a 200 ns precharge the replica settled 11.7 mV (ss_hot) and 5.7 mV (ff_hot) below the final vb1. At 30 ns the enable kick on iref still raised the feed by 6 to 12 %, which had hidden most of this. MNRS is five times wider, so the feed units share the drain voltage of the x8 units, and MPRD sets MPS to 3.85 times the feed. The residual at release is now -0.5 to -2.4 mV at the five corners (wake bench), from -4.5 mV at tt and -10 mV at ss_hot.
+The release residual then showed a second fault. MNRS dropped 0.32 V at ss_hot, so the feed units ran at 0.18 V drain and gave 0.82 mA, and MPS gave 80 % of its nominal current while Qref got 87 %. With a 200 ns precharge the replica settled 11.7 mV (ss_hot) and 5.7 mV (ff_hot) below the final vb1. At 30 ns the enable kick on iref still raised the feed by 6 to 12 %, which had hidden most of this. MNRS is five times wider, so the feed units share the drain voltage of the x8 units, and MPRD sets MPS to 3.85 times the feed. The residual at release is now -0.2 to -2.2 mV at the five corners (wake bench), from -4.5 mV at tt and -10 mV at ss_hot.
 
 A capacitor from the feed gate to the falling released node was tried against the kick. It cancelled the kick at tt but overcompensated at ss, where the feed then started 30 % low and slowed the bulk charge, so it was removed. The charge that the PMOS switches and their dummies inject on release still ranges from -3.2 mV (ss_cold) to +1.8 mV (ff_hot), measured with bw_settle alone.
 
 ### 2.15 Operating point that fell back to a transient one
 
 With the new driver, dynamic gmin, true gmin and source stepping all failed in the sp bench at tt, which then took its operating point from a transient one, and the wake bench stopped at tt with a time step too small. Which change tipped it varied without a pattern (leaving out MPBT made it converge, driving the switch gates from a plain inverter did not), and itl1=300, gminsteps=100 and srcsteps=100 did not help. A 1 Tohm shunt on every node (rshunt in the [spice] options) lets dynamic gmin stepping complete in the sp and wake benches at all five corners. A megohm PMOS from iref to the feed gate, tried first, leaked the charge of the drain cut back into iref and stretched the wake at tt to 81 ns, so it was removed.
+
+### 2.16 Replica units that shared one mismatch draw
+
+The feed units, the source, its reference and the replica were each one instance with m or a large Nx, so each took one mismatch draw. Over the 20 mismatch samples of the wake bench at tt, the residual at release spread from -13.8 to +13.0 mV. Each unit is now its own instance (20 feed units, 10 source units, 4 reference units and the replica as 2 x Nx=5, as Q2), and the spread is -7.0 to +9.8 mV, with a wake of 72.8 to 76.5 ns. At ff_cold it is -5.8 to +8.3 mV (from -11.5 to +11.0), with a wake of 68.8 to 72.2 ns.
 
 ## 3 Sequencer
 
@@ -118,7 +122,7 @@ ngspice lowers the case of the sim_args path, and a missing file gives only a wa
 
 ### 3.5 Ready before the bias had settled
 
-With four settle cycles, ready rose 65.1 ns after enable, while both collector currents reached 2 % only 72.8 to 81.6 ns after enable, and ic1 was still 15 % low at ready at tt. The function row could not see this, because it measures its tone 45 ns after ready. SETTLE_CYCLES is now 9, so ready rises 90.1 ns after enable. The wake bench prints ready minus settling, which is 7.0 ns at ss_cold and 13.2 to 23.9 ns at the other corners, and a project row holds it at zero or more.
+With four settle cycles, ready rose 65.1 ns after enable, while both collector currents reached 2 % only 72.8 to 81.6 ns after enable, and ic1 was still 15 % low at ready at tt. The function row could not see this, because it measures its tone 45 ns after ready. SETTLE_CYCLES is now 9, so ready rises 90.1 ns after enable. The wake bench prints ready minus settling, which is 6.9 ns at ss_cold and 13.2 to 23.9 ns at the other corners, and a project row holds it at zero or more.
 
 ## 4 Benches
 
