@@ -388,11 +388,11 @@ name vb2 3 $lane_vb2 [expr {$settle_height - 0.3}]
 # channel tracks, and the PMOS row on the vdd rail above. Every gate pad
 # faces left, so the gate and the drain of a column never share an x.
 set y 91.4
-foreach slot {t0 t1 t2 t3 t4 t5} {
-    set channel($slot) $y
+foreach tier {t0 t1 t2 t3 t4 t5} {
+    set channel($tier) $y
     set y [expr {$y + 0.8}]
 }
-foreach {net          slot} {
+foreach {net          tier} {
          pre_n        t0
          pre_on       t0
          en           t1
@@ -408,7 +408,7 @@ foreach {net          slot} {
          bulk_n       t4
          feed_late    t5
          timer_r      t5} {
-    set channel($net) $channel($slot)
+    set channel($net) $channel($tier)
 }
 
 # Rails, tied to the ground strip under MNW2 on metal1
@@ -429,8 +429,8 @@ settle_nmos mna2 4 1 3.0
 settle_nmos mna1 4 1 6.0 0
 settle_pmos mpa2 4 1 3.0
 settle_pmos mpa1 4 1 6.0
-set en_x  [settle_gates mna2 mpa2 en]
-set pre_x [settle_gates mna1 mpa1 {}]
+set en_stub_x  [settle_gates mna2 mpa2 en]
+set pre_stub_x [settle_gates mna1 mpa1 {}]
 settle_link mna2 1 mna1 0 $low_n_y
 settle_drains mna1 mpa1 pre_n
 set x [tap_stripe mpa2 1 $low_p_y 3]
@@ -613,7 +613,7 @@ hwire 2 [stripe mne 1] [settle_pad mnl2] $channel(released) 0.3
 hwire 2 [stripe mnl1 1] [settle_pad mnl3] $channel(feed_keep) 0.3
 hwire 2 $feed_cut_x [settle_pad mnl4] $channel(feed_cut) 0.3
 hwire 2 $feed_late_x [settle_pad mnk1] $channel(feed_late) 0.3
-hwire 2 $en_x [settle_pad mnk2] $channel(en) 0.3
+hwire 2 $en_stub_x [settle_pad mnk2] $channel(en) 0.3
 hwire 2 [stripe mnk1 1] [settle_pad mnk3] $channel(hold_n) 0.3
 hwire 2 [stripe mnn2 1] [settle_pad mni1] $channel(bulk) 0.3
 hwire 2 [stripe mni1 1] [settle_pad mnbg] $channel(bulk_n) 0.3
@@ -645,13 +645,13 @@ rect m6 [expr {$x2 - 0.4}] [expr {$channel(bulk_timer) - 1.1}] [expr {$bulk_time
 
 # CB lies over the right half of the logic. Its bottom plate comes up from
 # MNI2 and MPI2, and its top plate reaches out to the bootstrap well.
-cap cb 42 46.0 72.3
+cap cb 42 46.0 71.5
 via $boost_bottom_x $boost_bottom_y 3 5
 lassign $::cap(cb) - - x2
 rect m6 [expr {$x2 - 0.4}] [expr {$low_p_y - 1.1}] [expr {$boost_top_x + 1.1}] [expr {$low_p_y + 1.1}]
 
 # ---------------------------------------------------------------- ports on the top edge
-foreach {net x} [list en $en_x pre $pre_x] {
+foreach {net x} [list en $en_stub_x pre $pre_stub_x] {
     vwire 3 $x $gate_n_y $settle_height 0.3
     name $net 3 $x [expr {$settle_height - 0.3}]
 }
@@ -664,6 +664,6 @@ via $iref_x $y 3 4
 vwire 3 $iref_x $y $settle_height 0.3
 name iref 3 $iref_x [expr {$settle_height - 0.3}]
 
-set settle_ports [list pre $pre_x preb 4.05 en $en_x iref $iref_x vb 7.5 vb1 $lane_vb1 vb2 $lane_vb2]
+set settle_ports [list pre $pre_stub_x preb 4.05 en $en_stub_x iref $iref_x vb 7.5 vb1 $lane_vb1 vb2 $lane_vb2]
 
 save bw_settle
