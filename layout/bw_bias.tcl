@@ -7,8 +7,8 @@
 cellname create bw_bias
 load bw_bias
 
-set width   130.0
-set height  64.0
+set bias_width  130.0
+set bias_height 64.0
 
 # ---------------------------------------------------------------- helpers
 proc gate_y {name} {
@@ -115,21 +115,21 @@ rect nwell 0.3 46.5 52.6  49.0
 rect nwell 0.3 46.5 47.2  60.24
 
 # Ground rail with its substrate tap
-rect m1 0.0 0.0 $width 1.4
-rect m2 0.0 0.0 $width 1.4
-ptap 0.3 0.25 [expr {$width - 0.3}] 1.15
-stack 0.5 0.55 [expr {$width - 0.5}] 0.85 1 2
+rect m1 0.0 0.0 $bias_width 1.4
+rect m2 0.0 0.0 $bias_width 1.4
+ptap 0.3 0.25 [expr {$bias_width - 0.3}] 1.15
+stack 0.5 0.55 [expr {$bias_width - 0.5}] 0.85 1 2
 
 # Tap strip between the cascodes and the channel, and its ties
-ptap 0.3 [expr {$tap_y - 0.3}] [expr {$width - 0.3}] [expr {$tap_y + 0.3}]
+ptap 0.3 [expr {$tap_y - 0.3}] [expr {$bias_width - 0.3}] [expr {$tap_y + 0.3}]
 rect m1 0.2 0.0 0.9 [expr {$tap_y + 0.35}]
 stack 2.45 [expr {$tap_y - 0.15}] 2.75 [expr {$tap_y + 0.15}] 1 3
 
 # Supply rails over n-taps
-rect m1 0.0 [expr {$vdd_y - 0.6}] $width [expr {$vdd_y + 0.6}]
-rect m2 0.0 [expr {$vdd_y - 0.6}] $width [expr {$vdd_y + 0.6}]
-ntap 0.6 [expr {$vdd_y - 0.45}] [expr {$width - 0.6}] [expr {$vdd_y + 0.45}]
-stack 0.8 [expr {$vdd_y - 0.15}] [expr {$width - 0.8}] [expr {$vdd_y + 0.15}] 1 2
+rect m1 0.0 [expr {$vdd_y - 0.6}] $bias_width [expr {$vdd_y + 0.6}]
+rect m2 0.0 [expr {$vdd_y - 0.6}] $bias_width [expr {$vdd_y + 0.6}]
+ntap 0.6 [expr {$vdd_y - 0.45}] [expr {$bias_width - 0.6}] [expr {$vdd_y + 0.45}]
+stack 0.8 [expr {$vdd_y - 0.15}] [expr {$bias_width - 0.8}] [expr {$vdd_y + 0.15}] 1 2
 
 rect m1 0.0 [expr {$vdd2_y - 0.6}] 52.0 [expr {$vdd2_y + 0.6}]
 rect m2 0.0 [expr {$vdd2_y - 0.6}] 52.0 [expr {$vdd2_y + 0.6}]
@@ -164,14 +164,14 @@ foreach name {re reh} {
 }
 
 # Full-height strap on the right edge, also a port stub
-set x [expr {$width - 0.6}]
-vwire 3 $x 0.0 $height 0.3
+set x [expr {$bias_width - 0.6}]
+vwire 3 $x 0.0 $bias_height 0.3
 stack [expr {$x - 0.15}] [expr {$vss_y - 0.15}] [expr {$x + 0.15}] [expr {$vss_y + 0.15}] 1 3
 stack [expr {$x - 0.15}] [expr {$tap_y - 0.15}] [expr {$x + 0.15}] [expr {$tap_y + 0.15}] 1 3
 stack [expr {$x - 0.15}] [expr {$ground_y - 0.15}] [expr {$x + 0.15}] [expr {$ground_y + 0.15}] 1 3
 
 # Left stub, also the gate of MPD
-vwire 3 2.6 $tap_y $height 0.3
+vwire 3 2.6 $tap_y $bias_height 0.3
 lassign [mos_gate mpd 0] x y
 hwire 2 2.6 $x $y 0.3
 via 2.6 $y 2 3
@@ -183,10 +183,10 @@ mos_legs mpu1 0 $vdd_y
 foreach name {mpd mpk mpu2 mph} {
     mos_legs $name 0 $vdd2_y
 }
-vwire 3 0.6 $vdd_y $height 0.3
+vwire 3 0.6 $vdd_y $bias_height 0.3
 stack 0.45 [expr {$vdd_y - 0.15}] 0.75 [expr {$vdd_y + 0.15}] 1 3
 stack 0.45 [expr {$vdd2_y - 0.15}] 0.75 [expr {$vdd2_y + 0.15}] 1 3
-vwire 3 51.0 $vdd2_y $height 0.3
+vwire 3 51.0 $vdd2_y $bias_height 0.3
 stack 50.85 [expr {$vdd2_y - 0.15}] 51.15 [expr {$vdd2_y + 0.15}] 1 3
 name vdd 1 65.0 $vdd_y
 
@@ -209,8 +209,8 @@ rect m1 [expr {[stripe mn11 0] - 0.13}] [expr {$y - 0.08}] [expr {[stripe mn12 4
 mos_legs mns0 1 [expr {$y - 0.05}]
 mos_legs mnb 1 [expr {$y - 0.05}]
 set x [tap_stripe mns0 1 $drain_y 3]
-vwire 3 $x $drain_y $height 0.3
-name iref 3 $x [expr {$height - 0.3}]
+vwire 3 $x $drain_y $bias_height 0.3
+name iref 3 $x [expr {$bias_height - 0.3}]
 
 # Cascode drains
 foreach unit {1 2 3 4 5 6 7 8} {
@@ -313,15 +313,15 @@ set en_x 9.3
 lassign [mos_gate mpu2 0] x y
 hwire 2 $en_x $x $y 0.3
 via $en_x $y 2 3
-vwire 3 $en_x $track(en) $height 0.3
+vwire 3 $en_x $track(en) $bias_height 0.3
 via $en_x $track(en) 2 3
-name en 3 $en_x [expr {$height - 0.3}]
+name en 3 $en_x [expr {$bias_height - 0.3}]
 
 # enb to the top edge
 set enb_x 5.5
-vwire 3 $enb_x $track(enb) $height 0.3
+vwire 3 $enb_x $track(enb) $bias_height 0.3
 via $enb_x $track(enb) 2 3
-name enb 3 $enb_x [expr {$height - 0.3}]
+name enb 3 $enb_x [expr {$bias_height - 0.3}]
 
 # MPHD and MPH: helper_c strap above, vb strap below
 set helper_strap_y [expr {$row2_y + 8.5}]
@@ -374,10 +374,10 @@ foreach name {qc qref} {
 rect m1 [expr {$qref_x - 0.2}] [expr {$upper_y - 0.2}] [expr {[lindex $::npn(qref) 0] + 1.425}] [expr {$upper_y + 0.2}]
 via $qref_x $upper_y 1 3
 
-vwire 3 $qref_x $track(qref_c) $height 0.3
+vwire 3 $qref_x $track(qref_c) $bias_height 0.3
 via $qref_x $track(qref_c) 2 3
 via $qref_x $qref_strap_y 2 3
-name qref_c 3 $qref_x [expr {$height - 0.3}]
+name qref_c 3 $qref_x [expr {$bias_height - 0.3}]
 
 # helper_c to the collector of QH
 lassign $::npn(qh) left right base emitter collector
@@ -423,29 +423,32 @@ name helper_e 4 [expr {[lindex $::npn(qh) 1] + 1.0}] $helper_e_y
 # pre to MNC5 and the top edge
 lassign [mos_gate mnc5 1] x y
 via $x $y 2 3
-vwire 3 $x $track(pre) $height 0.3
+vwire 3 $x $track(pre) $bias_height 0.3
 via $x $track(pre) 2 3
-name pre 3 $x [expr {$height - 0.3}]
+name pre 3 $x [expr {$bias_height - 0.3}]
 
 # vb: RB above, RF1 and RF2 below
 set vb_x 93.9
 res_head rf1 0 2
 res_head rf2 0 2
 hwire 2 [expr {$vb_x - 0.2}] [lindex $::res(rf2) 1] $bottom 0.3
-vwire 3 $vb_x $track(vb) $height 0.3
+vwire 3 $vb_x $track(vb) $bias_height 0.3
 via $vb_x $track(vb) 2 3
 via $vb_x $bottom 2 3
 set top [res_head rb 1 3]
 rect m3 [lindex $::res(rb) 0] [expr {$top - 0.23}] [expr {$vb_x + 0.15}] [expr {$top + 0.23}]
-name vb 3 $vb_x [expr {$height - 0.3}]
+name vb 3 $vb_x [expr {$bias_height - 0.3}]
 
 # Filtered outputs
 foreach {name net} {rf1 vb1 rf2 vb2} {
     set top [res_head $name 1 3]
     lassign $::res($name) x1 x2
     set x [expr {($x1 + $x2) / 2.0}]
-    vwire 3 $x $top $height 0.3
-    name $net 3 $x [expr {$height - 0.3}]
+    vwire 3 $x $top $bias_height 0.3
+    name $net 3 $x [expr {$bias_height - 0.3}]
 }
+
+# Top stubs of the ports, as x in the cell
+set bias_ports {enb 5.5 en 9.3 iref 54.48 qref_c 63.35 pre 90.41 vb 93.9 vb1 97.0 vb2 100.5}
 
 save bw_bias

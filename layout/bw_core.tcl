@@ -22,17 +22,19 @@ if {[catch {
     load bw_core
 
     # ------------------------------------------------------------ floorplan
+    # The band is as tall as the precharge driver, the bus runs above it
+    # and the capacitors above the bus.
     set core_width  266.0
-    set core_height 366.0
     set band_y      148.0
-    set cap_y       228.0
-    set cap_row_2   298.0
+    set band_top    [expr {$band_y + max($bias_height, $settle_height)}]
+    set bus_y       [expr {$band_top + 2.0}]
+    set cap_y       [expr {$bus_y + 16.5}]
+    set cap_row_2   [expr {$cap_y + 70.0}]
     set cap_pitch   69.7
+    set cc_x        218.0
     set shift_x     216.0
-    set shift_y     340.0
-
-    # Top stubs of the band's leaves on metal3, as x in the leaf
-    set bias_ports {enb 5.5 en 9.3 iref 54.48 qref_c 63.35 pre 90.41 vb 93.9 vb1 97.0 vb2 100.5}
+    set shift_y     [expr {$cap_row_2 + 42.0}]
+    set core_height [expr {$cap_row_2 + 68.0}]
 
     place_origin xstage1  bw_stage1 4.0   0.0
     place_origin xstage2  bw_stage2 134.0 0.0
@@ -53,7 +55,7 @@ if {[catch {
         cap cf1_$column 66.5 $x $cap_y
         cap cf2_$column 66.5 $x $cap_row_2
     }
-    cap cc 40.0 $shift_x $cap_y
+    cap cc 40.0 $cc_x $cap_y
 
     # Plates of each row joined across the gaps, bottom plates everywhere
     foreach column {1 2} {
@@ -67,9 +69,9 @@ if {[catch {
     # ------------------------------------------------------------ ground
     # Metal5 spines from the stages' ground rails meet the bottom plates of
     # the capacitors through a strap above the bus.
-    rect m5 120.0 141.0 124.0 228.3
-    rect m5 255.0 141.0 259.0 228.3
-    rect m5 4.0   222.0 259.0 228.3
+    rect m5 120.0 141.0 124.0 [expr {$cap_y + 0.3}]
+    rect m5 255.0 141.0 259.0 [expr {$cap_y + 0.3}]
+    rect m5 4.0   [expr {$cap_y - 3.5}] 259.0 [expr {$cap_y + 0.3}]
     via 122.0 143.75 1 5
     via 257.0 143.75 1 5
 
@@ -116,20 +118,22 @@ if {[catch {
 
     # ------------------------------------------------------------ bus
     # One metal4 track for each net that two leaves share. Leaf ports end on
-    # metal3 at the top edge of the band and climb to their tracks.
-    set bus_y 214.0
-    set index 0
+    # metal3 at the top edge of their leaf and climb to their tracks. vb1 and
+    # vb2 carry the precharge current into the filter capacitors, so their
+    # tracks are wider.
+    set y $bus_y
     foreach net {en enb pre preb iref vb vb1 vb2 qref_c} {
-        set bus_track($net) [expr {$bus_y + 1.4 * $index}]
-        hwire 4 6.0 260.5 $bus_track($net) 0.6
-        incr index
+        set width [expr {$net in {vb1 vb2} ? 1.6 : 0.6}]
+        set bus_track($net) [expr {$y + $width / 2.0}]
+        hwire 4 6.0 260.5 $bus_track($net) $width
+        set y [expr {$y + $width + 0.6}]
     }
-    foreach {leaf x0 ports} [list \
-        bias   4.0   $bias_ports \
-        settle 136.0 $settle_ports] {
+    foreach {x0 top ports} [list \
+        4.0   $bias_height   $bias_ports \
+        136.0 $settle_height $settle_ports] {
         foreach {net x} $ports {
             set x [expr {$x0 + $x}]
-            vwire 3 $x [expr {$band_y + 63.5}] [expr {$bus_track($net) + 0.2}] 0.3
+            vwire 3 $x [expr {$band_y + $top - 0.5}] [expr {$bus_track($net) + 0.2}] 0.3
             via $x $bus_track($net) 3 4
         }
     }
@@ -158,9 +162,9 @@ if {[catch {
     pin iref 3 259.3 [expr {$core_height - 1.0}] 259.7 $core_height
 
     # Filter capacitors: plates on TopMetal1, reached from the bus on metal3
-    foreach {net x y plate} {vb1 212.5 280.0 cf1_2 vb2 213.5 320.0 cf2_2} {
-        vwire 3 $x [expr {$bus_track($net) - 0.2}] $y 0.4
-        via $x $bus_track($net) 3 4
+    foreach {net x y plate} [list vb1 212.6 [expr {$cap_y + 52.0}] cf1_2 vb2 214.6 [expr {$cap_row_2 + 22.0}] cf2_2] {
+        vwire 3 $x [expr {$bus_track($net) - 0.8}] $y 1.0
+        stack [expr {$x - 0.35}] [expr {$bus_track($net) - 0.5}] [expr {$x + 0.35}] [expr {$bus_track($net) + 0.5}] 3 4
         via $x $y 3 6
         rect m6 [expr {$x - 1.1}] [expr {$y - 1.5}] $core_width [expr {$y + 1.5}]
         lassign $::cap($plate) x1
@@ -169,10 +173,10 @@ if {[catch {
     }
     # Compensation capacitor plate down to the bus
     set y [expr {$cap_y + 4.0}]
-    via 214.7 $y 3 6
-    rect m6 213.6 [expr {$y - 1.1}] 218.0 [expr {$y + 1.1}]
-    vwire 3 214.7 [expr {$bus_track(qref_c) - 0.2}] $y 0.4
-    via 214.7 $bus_track(qref_c) 3 4
+    via 216.6 $y 3 6
+    rect m6 215.5 [expr {$y - 1.1}] 220.0 [expr {$y + 1.1}]
+    vwire 3 216.6 [expr {$bus_track(qref_c) - 0.2}] $y 0.4
+    via 216.6 $bus_track(qref_c) 3 4
 
     # ------------------------------------------------------------ ports on the coil edge
     pin rf_in  6 0.0   7.0   8.0   11.5
