@@ -113,7 +113,8 @@ build/crossings/%.log: all
 	mkdir -p build/crossings
 	bench=$$(echo '$*' | cut -d@ -f1); spot=$$(echo '$*' | cut -d@ -f2); \
 	corner=$${spot%%+*}; supply=$$(echo "$$spot" | sed -n 's/^[^+]*+//p'); \
-	$(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 $${supply:+--at vdd=$$supply} > $@.part 2>&1 \
+	$(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 $${supply:+--at vdd=$$supply} \
+	    --out build/crossings/run.$* > $@.part 2>&1 \
 	    || { tail -20 $@.part; exit 1; }; mv $@.part $@
 
 test: all

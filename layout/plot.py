@@ -5,7 +5,7 @@
 
 import pya
 
-WIDTH_PX = 900
+WIDTH_PX = 600
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
@@ -13,8 +13,8 @@ view.load_layer_props(lyp)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
-view.zoom_fit()
-box = view.box()
+box = view.cellview(0).cell.dbbox()
+view.zoom_box(box)
 height_px = int(WIDTH_PX * box.height() / box.width())
 view.save_image(png, WIDTH_PX, height_px)
 print(f"{png}: {WIDTH_PX} x {height_px} px")
