@@ -39,18 +39,18 @@ C {lab_pin.sym} 740 0 0 0 {name=l926 lab=enb}
 C {lab_pin.sym} 780 30 0 1 {name=l927 lab=d0}
 C {lab_pin.sym} 780 0 0 1 {name=l928 lab=vss}
 T {keeps iref a diode in power-down} 700 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 0 0 0 {name=MPK l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 0 0 0 {name=MPK l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -30 0 1 {name=l929 lab=vdd}
 C {lab_pin.sym} 1120 0 0 0 {name=l930 lab=noref}
 C {lab_pin.sym} 1160 30 0 1 {name=l931 lab=vcas}
 C {lab_pin.sym} 1160 0 0 1 {name=l932 lab=vdd}
-T {vcas feed, 4u/1u so vcas is 1.15 V at ss_cold, off without enable or reference} 1080 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1520 0 0 0 {name=MNK l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {vcas feed, up in 3.6 ns to 1.19 V at ss_cold, off without enable or reference} 1080 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 0 0 0 {name=MNK l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 -30 0 1 {name=l933 lab=vcas}
 C {lab_pin.sym} 1500 0 0 0 {name=l934 lab=vcas}
 C {lab_pin.sym} 1540 30 0 1 {name=l935 lab=vss}
 C {lab_pin.sym} 1540 0 0 1 {name=l936 lab=vss}
-T {narrow diode, vcas a few 100 mV above a cascode Vgs} 1460 55 0 0 0.2 0.2 {}
+T {narrow diode at MPK/4, vcas a few 100 mV above a cascode Vgs} 1460 55 0 0 0.2 0.2 {}
 T {---------------- reference multiplier x8} -100 360 0 0 0.45 0.45 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MN1 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l5 lab=d1}
