@@ -28,7 +28,7 @@ The gain peaks near 25.5 GHz at tt rather than 28.5 GHz, and T2 presents 58 + j7
 
 ## 2 Bias, level shifter and precharge
 
-The figures of 2.1 to 2.7 and 2.9, and the first two sentences of 2.8, come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. The others come from the sp, wake, function, supply_order and lshift benches run through `signoff sim`, on the schematic, at the corners and deck parameters named. For 2.14 and 2.15 they also come from copies of the sp and wake decks with meter sources and extra probes, and for 2.16 to 2.19 from copies of the wake bench with extra probes and from a deck of bw_settle alone with its filter capacitors and a held vb, none of them kept. The figures of 2.16 to 2.19 were taken before the changes of 2.14 and 2.15 were merged.
+The figures of 2.1 to 2.7 and 2.9, and the first two sentences of 2.8, come from the bias_wake and bias_pd design decks, with stand-ins for the stages, and from probe decks that were not kept, at the corners named. The others come from the sp, wake, function, supply_order and lshift benches run through `signoff sim`, on the schematic, at the corners and deck parameters named. For 2.14 and 2.15 they also come from copies of the sp and wake decks with meter sources and extra probes, and for 2.16 to 2.19 from copies of the wake bench with extra probes and from a deck of bw_settle alone with its filter capacitors and a held vb, none of them kept. The figures of 2.16 to 2.19 were taken before the changes of 2.14 and 2.15 were merged. For 2.20 they also come from copies of the wake bench with meter sources in the iref units, the feed, the replica and the switches, and with extra probes, not kept.
 
 ### 2.1 Replica source without a reference
 
@@ -113,6 +113,28 @@ With the new driver, dynamic gmin, true gmin and source stepping all failed in t
 ### 2.19 Replica units that shared one mismatch draw
 
 The feed units, the source, its reference and the replica were each one instance with m or a large Nx, so each took one mismatch draw. Over the 20 mismatch samples of the wake bench at tt, the residual at release spread from -13.8 to +13.0 mV. Each unit is now its own instance (20 feed units, 10 source units, 4 reference units and the replica as 2 x Nx=5, as Q2), and the spread is -7.0 to +9.8 mV, with a wake of 72.8 to 76.5 ns. At ff_cold it is -5.8 to +8.3 mV (from -11.5 to +11.0), with a wake of 68.8 to 72.2 ns.
+
+### 2.20 Release with iref still relaxing
+
+When the changes of 2.14 to 2.19 were merged, the wake bench left vb1 high at release by 9.4 mV at tt, 17.6 mV at ss_cold and 19.2 mV at ss_hot, and ss_cold settled in 79.0 ns. Meter sources showed that 0.5 ns before release the iref diode MN0 still carried 53.2 to 57.5 uA against 49.8 to 50.0 uA at the end of the run, so every iref unit was still high. The feed units carried another 6 to 11 % over MN0, because the feed gate trailed 2.5 to 6.7 mV above iref through MPF and their drains sat 82 to 231 mV above d0. The replica therefore ran 10 to 21 % above the final current of Q2. The switch drop was no part of it: the switches carried under 40 uA at release, from vb1 and vb2 back into the falling replica, and vb1 stood 0.4 to 1.5 mV above the replica.
+
+The excess is the tail of a kick at enable. MNB opens when en rises, but MNS0 conducts only once vcas is up, and MPK took 8 ns to raise vcas at ss_cold, so the iref diode stood open for 3 to 4 ns. Meanwhile the bench reference and the channel charge that the feed and bias units give up as their drains rise from vss drove iref about 100 mV high. The node carries 33 gates of 40u/1u and relaxes with their capacitance over the gm of MN0, about 11 ns at tt, and the 29 ns from en to release left iref 5 to 17 mV above its final value.
+
+The feed units are now 10u/1u, a quarter of an iref unit. The feed takes 250 uA, gives up a quarter of the charge and adds a quarter of the gate capacitance. MPRD is four units of 32u with 3 fingers, which sets MPS at 15.6 times the feed. MNRS is 20u/0.45u with 2 fingers and holds the feed drains 9 mV below to 122 mV above d0. At 12u the feed drains at ss_hot fell to 183 mV and the feed units ran 4 % under MN0. MPK is 16u/1u with 2 fingers and MNK 4u/1u, at the former density, so vcas rises in 2.6 to 3.6 ns after en. vcas settles up to 48 mV higher than before (ss_cold), and the drains of the x8 units follow it. The vcas branch adds 0.11 mW at tt (sp bench, 12.49 mW).
+
+At release MN0 now carries 0.6 to 1.7 % above its final current (ss_hot the most), and the replica current is within 1.6 % of the final current of Q2. The wake bench gives the figures in the following table, before the change (merge commit 8b569e0) and after it, at the five corners.
+
+| Corner | settle_ns before | settle_ns after | residual_vb1_mv before | residual_vb1_mv after | ic1_release_pct before | ic1_release_pct after |
+|---|---|---|---|---|---|---|
+| tt      | 64.7 | 55.8 | +9.42 | -0.67 | -12.9 | -9.2  |
+| ss_cold | 79.0 | 62.7 | +17.6 | -1.72 | -20.1 | -8.7  |
+| ss_hot  | 65.2 | 59.6 | +19.2 | -1.15 | +18.7 | -7.5  |
+| ff_cold | 66.8 | 55.8 | +7.36 | +0.79 | -21.5 | -7.7  |
+| ff_hot  | 61.7 | 59.7 | +9.44 | +0.71 | -13.8 | -11.1 |
+
+Over the 20 mismatch samples of the wake bench the wake is 55.7 to 66.0 ns at tt and 52.8 to 67.1 ns at ff_cold, and the residual spreads from -4.2 to +9.1 mV and from -2.1 to +8.6 mV, close to the spread of 2.19 although the feed has a quarter of its former area. Ready follows settling by 27.5 to 34.3 ns at the five corners and by at least 23.0 ns in the samples.
+
+The dip of ic1 after release is smaller because Qref no longer saturates during precharge. With the replica high, the base voltage asked more of Qref than MP2 gave, so Qref saturated and held qref_c near 0.45 V at tt, with QC and QH off, and QH began to conduct 8 ns after release. Now QC takes a surplus of about 6 uA, qref_c rests near 0.71 V, and QH conducts within 4 ns. QH still starts from about 6 uA against its final 56 uA, so when MNS12 opens, helper_c rises and MPH gives about 35 uA for 2 to 4 ns, until qref_c has climbed the last 80 mV. A smaller dip needs QH near its final current at release. qref_c rests one Vbe of QC above MNC5 at the surplus of MP2 over Qref, and a narrower MNC5 that lifted it by 80 mV would also let Qref conduct at a high Vce early in precharge (2.14), so the dip is left as it is. The size of MN12 does not change the step, because after release MPH falls to twice the current of QH whatever MN12 carried.
 
 ## 3 Sequencer
 
