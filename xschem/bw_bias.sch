@@ -50,7 +50,7 @@ C {lab_pin.sym} 1540 -30 0 1 {name=l933 lab=vcas}
 C {lab_pin.sym} 1500 0 0 0 {name=l934 lab=vcas}
 C {lab_pin.sym} 1540 30 0 1 {name=l935 lab=vss}
 C {lab_pin.sym} 1540 0 0 1 {name=l936 lab=vss}
-T {narrow diode at MPK/4, vcas a few 100 mV above a cascode Vgs} 1460 55 0 0 0.2 0.2 {}
+T {narrow diode, a quarter of MPK, vcas a few 100 mV above a cascode Vgs} 1460 55 0 0 0.2 0.2 {}
 T {---------------- reference multiplier x8} -100 360 0 0 0.45 0.45 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MN1 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l5 lab=d1}

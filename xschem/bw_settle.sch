@@ -137,115 +137,115 @@ C {lab_pin.sym} 400 1010 0 1 {name=l75 lab=source_d}
 C {lab_pin.sym} 360 1040 0 0 {name=l76 lab=feed_gate}
 C {lab_pin.sym} 400 1070 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 400 1040 0 1 {name=l78 lab=vss}
-T {iref unit} 320 1095 0 0 0.2 0.2 {}
+T {quarter iref unit} 320 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 1040 0 0 {name=MNR3 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1010 0 1 {name=l79 lab=source_d}
 C {lab_pin.sym} 740 1040 0 0 {name=l80 lab=feed_gate}
 C {lab_pin.sym} 780 1070 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 780 1040 0 1 {name=l82 lab=vss}
-T {iref unit} 700 1095 0 0 0.2 0.2 {}
+T {quarter iref unit} 700 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1040 0 0 {name=MNR4 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 1010 0 1 {name=l83 lab=source_d}
 C {lab_pin.sym} 1120 1040 0 0 {name=l84 lab=feed_gate}
 C {lab_pin.sym} 1160 1070 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 1160 1040 0 1 {name=l86 lab=vss}
-T {iref unit} 1080 1095 0 0 0.2 0.2 {}
+T {quarter iref unit} 1080 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 1040 0 0 {name=MNR5 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 1010 0 1 {name=l87 lab=source_d}
 C {lab_pin.sym} 1500 1040 0 0 {name=l88 lab=feed_gate}
 C {lab_pin.sym} 1540 1070 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1540 1040 0 1 {name=l90 lab=vss}
-T {iref unit} 1460 1095 0 0 0.2 0.2 {}
+T {quarter iref unit} 1460 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1040 0 0 {name=MNR6 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1010 0 1 {name=l91 lab=source_d}
 C {lab_pin.sym} 1880 1040 0 0 {name=l92 lab=feed_gate}
 C {lab_pin.sym} 1920 1070 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 1920 1040 0 1 {name=l94 lab=vss}
-T {iref unit} 1840 1095 0 0 0.2 0.2 {}
+T {quarter iref unit} 1840 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1320 0 0 {name=MNR7 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l95 lab=source_d}
 C {lab_pin.sym} -20 1320 0 0 {name=l96 lab=feed_gate}
 C {lab_pin.sym} 20 1350 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 20 1320 0 1 {name=l98 lab=vss}
-T {iref unit} -60 1375 0 0 0.2 0.2 {}
+T {quarter iref unit} -60 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 1320 0 0 {name=MNR8 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 1290 0 1 {name=l99 lab=source_d}
 C {lab_pin.sym} 360 1320 0 0 {name=l100 lab=feed_gate}
 C {lab_pin.sym} 400 1350 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 400 1320 0 1 {name=l102 lab=vss}
-T {iref unit} 320 1375 0 0 0.2 0.2 {}
+T {quarter iref unit} 320 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 1320 0 0 {name=MNR9 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1290 0 1 {name=l103 lab=source_d}
 C {lab_pin.sym} 740 1320 0 0 {name=l104 lab=feed_gate}
 C {lab_pin.sym} 780 1350 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 780 1320 0 1 {name=l106 lab=vss}
-T {iref unit} 700 1375 0 0 0.2 0.2 {}
+T {quarter iref unit} 700 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1320 0 0 {name=MNR10 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 1290 0 1 {name=l107 lab=source_d}
 C {lab_pin.sym} 1120 1320 0 0 {name=l108 lab=feed_gate}
 C {lab_pin.sym} 1160 1350 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 1160 1320 0 1 {name=l110 lab=vss}
-T {iref unit} 1080 1375 0 0 0.2 0.2 {}
+T {quarter iref unit} 1080 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 1320 0 0 {name=MNR11 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 1290 0 1 {name=l111 lab=source_d}
 C {lab_pin.sym} 1500 1320 0 0 {name=l112 lab=feed_gate}
 C {lab_pin.sym} 1540 1350 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 1540 1320 0 1 {name=l114 lab=vss}
-T {iref unit} 1460 1375 0 0 0.2 0.2 {}
+T {quarter iref unit} 1460 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1320 0 0 {name=MNR12 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1290 0 1 {name=l115 lab=source_d}
 C {lab_pin.sym} 1880 1320 0 0 {name=l116 lab=feed_gate}
 C {lab_pin.sym} 1920 1350 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 1920 1320 0 1 {name=l118 lab=vss}
-T {iref unit} 1840 1375 0 0 0.2 0.2 {}
+T {quarter iref unit} 1840 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MNR13 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l119 lab=source_d}
 C {lab_pin.sym} -20 1600 0 0 {name=l120 lab=feed_gate}
 C {lab_pin.sym} 20 1630 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l122 lab=vss}
-T {iref unit} -60 1655 0 0 0.2 0.2 {}
+T {quarter iref unit} -60 1655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 1600 0 0 {name=MNR14 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 1 {name=l123 lab=source_d}
 C {lab_pin.sym} 360 1600 0 0 {name=l124 lab=feed_gate}
 C {lab_pin.sym} 400 1630 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 400 1600 0 1 {name=l126 lab=vss}
-T {iref unit} 320 1655 0 0 0.2 0.2 {}
+T {quarter iref unit} 320 1655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 1600 0 0 {name=MNR15 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1570 0 1 {name=l127 lab=source_d}
 C {lab_pin.sym} 740 1600 0 0 {name=l128 lab=feed_gate}
 C {lab_pin.sym} 780 1630 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} 780 1600 0 1 {name=l130 lab=vss}
-T {iref unit} 700 1655 0 0 0.2 0.2 {}
+T {quarter iref unit} 700 1655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1600 0 0 {name=MNR16 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 1570 0 1 {name=l131 lab=source_d}
 C {lab_pin.sym} 1120 1600 0 0 {name=l132 lab=feed_gate}
 C {lab_pin.sym} 1160 1630 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 1160 1600 0 1 {name=l134 lab=vss}
-T {iref unit} 1080 1655 0 0 0.2 0.2 {}
+T {quarter iref unit} 1080 1655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 1600 0 0 {name=MNR17 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 1570 0 1 {name=l135 lab=source_d}
 C {lab_pin.sym} 1500 1600 0 0 {name=l136 lab=feed_gate}
 C {lab_pin.sym} 1540 1630 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 1540 1600 0 1 {name=l138 lab=vss}
-T {iref unit} 1460 1655 0 0 0.2 0.2 {}
+T {quarter iref unit} 1460 1655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1600 0 0 {name=MNR18 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1570 0 1 {name=l139 lab=source_d}
 C {lab_pin.sym} 1880 1600 0 0 {name=l140 lab=feed_gate}
 C {lab_pin.sym} 1920 1630 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1920 1600 0 1 {name=l142 lab=vss}
-T {iref unit} 1840 1655 0 0 0.2 0.2 {}
+T {quarter iref unit} 1840 1655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1880 0 0 {name=MNR19 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 1 {name=l143 lab=source_d}
 C {lab_pin.sym} -20 1880 0 0 {name=l144 lab=feed_gate}
 C {lab_pin.sym} 20 1910 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 20 1880 0 1 {name=l146 lab=vss}
-T {iref unit} -60 1935 0 0 0.2 0.2 {}
+T {quarter iref unit} -60 1935 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 1880 0 0 {name=MNR20 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 1850 0 1 {name=l147 lab=source_d}
 C {lab_pin.sym} 360 1880 0 0 {name=l148 lab=feed_gate}
 C {lab_pin.sym} 400 1910 0 1 {name=l149 lab=vss}
 C {lab_pin.sym} 400 1880 0 1 {name=l150 lab=vss}
-T {iref unit} 320 1935 0 0 0.2 0.2 {}
+T {quarter iref unit} 320 1935 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 1880 0 0 {name=MNRS l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1850 0 1 {name=l151 lab=source_gate}
 C {lab_pin.sym} 740 1880 0 0 {name=l152 lab=hold}
