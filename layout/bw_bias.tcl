@@ -80,7 +80,7 @@ mos mnc1 sg13_hv_nmos 10 0.45 1 109.8 $unit_y
 mos mnc2 sg13_hv_nmos 10 0.45 1 112.6 $unit_y
 mos mnc3 sg13_hv_nmos 4  0.45 1 115.4 $unit_y
 mos mnc4 sg13_hv_nmos 4  0.45 1 118.2 $unit_y
-mos mnk  sg13_hv_nmos 1  1    1 121.0 $unit_y
+mos mnk  sg13_hv_nmos 4  1    1 121.0 $unit_y
 
 # ---------------------------------------------------------------- PMOS rows
 # MP1 and MP2 share one row of 80 fingers. Their drain stripes alternate in
@@ -91,7 +91,7 @@ mos mpu1 sg13_hv_pmos 4  0.4 1  124.0 $pmos_y
 # Second row: MPD, MPK, MPU2, then MPHD and the two MPH in one device of
 # 24 fingers with MPHD in the middle
 mos mpd  sg13_hv_pmos 0.5 5   1  4.0  $row2_y
-mos mpk  sg13_hv_pmos 4   1   1  13.0 $row2_y
+mos mpk  sg13_hv_pmos 8   1   2  13.0 $row2_y
 mos mpu2 sg13_hv_pmos 2   0.4 1  19.5 $row2_y
 mos mph  sg13_hv_pmos 10  0.5 24 24.0 $row2_y
 
