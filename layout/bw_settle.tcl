@@ -76,6 +76,80 @@ proc settle_link {first index_1 second index_2 y} {
     hwire 2 [stripe $first $index_1] [stripe $second $index_2] $y 0.3
 }
 
+# A row of PMOS segments of l = 0.5 um at one stripe pitch from x = 1.0,
+# each top-aligned with a 10 um device placed at y. The generator rounds a
+# finger to 10 nm, and the heights that mos keeps are rounded to match.
+proc settle_row {y segments} {
+    set x 1.0
+    set names {}
+    foreach {name w nf} $segments {
+        set w_drawn [expr {round($w * 100) / 100.0}]
+        mos $name sg13_hv_pmos $w 0.5 $nf $x [expr {$y + 10.0 - $w_drawn}]
+        lassign $::mos($name) stripes bottom top gate
+        set ::mos($name) [list $stripes {*}[lmap value [list $bottom $top $gate] {
+            expr {round($value * 200) / 200.0}
+        }]]
+        set x [expr {[stripe $name end] + 0.11}]
+        lappend names $name
+    }
+    return $names
+}
+
+# Stretches from x1 to x2 left between the gaps {from to ...}, in order
+proc settle_spans {x1 x2 gaps} {
+    set spans {}
+    foreach {from to} $gaps {
+        lappend spans $x1 $from
+        set x1 $to
+    }
+    lappend spans $x1 $x2
+    return $spans
+}
+
+# A vdd rail on metal1 and metal2 over an n-tap. Where one of the named
+# PMOS hangs down into it, the tap and the metal1 stop short of its
+# diffusion and drains, and its sources meet the metal2 through via1.
+proc settle_rail {y x2 names} {
+    set metal_gaps {}
+    set tap_gaps {}
+    foreach name $names {
+        lappend metal_gaps [expr {[stripe $name 1] - 0.33}] [expr {[stripe $name end] + 0.33}]
+        lappend tap_gaps [expr {[stripe $name 0] - 1.15}] [expr {[stripe $name end] + 1.15}]
+    }
+    rect m2 0.0 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+    foreach {left right} [settle_spans 0.0 $x2 $metal_gaps] {
+        rect m1 $left [expr {$y - 0.5}] $right [expr {$y + 0.5}]
+    }
+    foreach {left right} [settle_spans 1.3 113.1 $tap_gaps] {
+        ntap $left [expr {$y - 0.35}] $right [expr {$y + 0.2}]
+        stack [expr {$left + 0.2}] [expr {$y - 0.2}] [expr {$right - 0.2}] [expr {$y + 0.06}] 1 2
+    }
+    # Legs run 0.3 um past the rail centre to give the via1 on them an
+    # endcap of metal1.
+    foreach name $names {
+        mos_legs $name 0 [expr {$y - 0.3}]
+        for {set index 2} {$index < [llength [lindex $::mos($name) 0]] - 1} {incr index 2} {
+            tap_stripe $name $index $y 2
+        }
+    }
+}
+
+# A metal2 strap at height y with via1 at every x listed, reaching 0.25 um
+# past the outer vias and further to every x in reach
+proc settle_strap {xs y width {reach {}}} {
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.25}]
+    set x2 [expr {[lindex $xs end] + 0.25}]
+    foreach x $reach {
+        set x1 [expr {min($x1, $x)}]
+        set x2 [expr {max($x2, $x)}]
+    }
+    hwire 2 $x1 $x2 $y $width
+    foreach x $xs {
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+}
+
 # ---------------------------------------------------------------- heights
 set vss_rail_y    0.7
 set feed_unit_y   2.6
@@ -107,11 +181,11 @@ set lane_vb2      119.9
 set lane_vss      122.7
 
 # ---------------------------------------------------------------- feed row
-# MNR1 to MNR20 share one diffusion of 80 fingers, four to a unit, with a
+# MNR1 to MNR20 share one diffusion of 20 fingers, one to a unit, with a
 # dummy of two fingers at each end.
-mos mnr_dummy_left  sg13_hv_nmos 10 1 2  0.60   $feed_unit_y
-mos mnr             sg13_hv_nmos 10 1 80 4.84   $feed_unit_y
-mos mnr_dummy_right sg13_hv_nmos 10 1 2  116.72 $feed_unit_y
+mos mnr_dummy_left  sg13_hv_nmos 10 1 2  0.60  $feed_unit_y
+mos mnr             sg13_hv_nmos 10 1 20 4.84  $feed_unit_y
+mos mnr_dummy_right sg13_hv_nmos 10 1 2  33.92 $feed_unit_y
 
 # Ground rail
 rect m1 0.0 0.0 $settle_width 1.4
@@ -132,7 +206,7 @@ foreach name {mnr_dummy_left mnr_dummy_right} {
 
 # source_d
 set source_d_y [expr {$feed_unit_y + 8.5}]
-mos_strap mnr 1 $source_d_y 1.0 [stripe mnr 1] [stripe mnr 79]
+mos_strap mnr 1 $source_d_y 1.0 [stripe mnr 1] 58.5
 
 # ---------------------------------------------------------------- feed cut
 # MPFG has its well on feed_gate, MPFI and MPF share one on iref. Each well
@@ -212,12 +286,14 @@ rect m3 24.0 0.3 26.0 [expr {$bottom + 0.2}]
 stack 24.1 0.5 25.9 0.9 2 3
 
 # ---------------------------------------------------------------- feed switch
-mos mnrs sg13_hv_nmos 10 0.45 20 48.50 $band_b_y
+# MNRS stands under the hold riser on metal4. Its straps reach back to
+# source_d and to the source_gate riser at x = 57.
+mos mnrs sg13_hv_nmos 10 0.45 2 63.44 $band_b_y
 set mnrs_source_y [expr {$band_b_y + 1.2}]
 set mnrs_drain_y  [expr {$band_b_y + 8.0}]
 set x [stripe mnrs 1]
-mos_strap mnrs 0 $mnrs_source_y 1.0 $x $x
-mos_strap mnrs 1 $mnrs_drain_y 1.0 $x $x
+mos_strap mnrs 0 $mnrs_source_y 1.0 56.5 $x
+mos_strap mnrs 1 $mnrs_drain_y 1.0 56.5 $x
 rect m2 56.5 $source_d_y 58.5 $mnrs_source_y
 lassign [mos_gate mnrs 1] hold_x hold_y
 via $hold_x $hold_y 2 4
@@ -226,45 +302,52 @@ via $hold_x $hold_y 2 4
 ptap 19.0 [expr {$strip_b_y - 0.3}] [expr {$settle_width - 0.3}] [expr {$strip_b_y + 0.3}]
 
 # ---------------------------------------------------------------- source rows
-# MPS1 to MPS10 and MPRD1 to MPRD4 share two rows of 126 fingers in one
-# well. In each row 13 of the 63 drain stripes go to source_gate, spread
-# symmetrically about the centre, and the other 50 to replica.
-mos mps_lower sg13_hv_pmos 10 0.5 126 1.0   $source_1_y
-mos mps_upper sg13_hv_pmos 10 0.5 126 1.0   $source_2_y
-mos mpg       sg13_hv_pmos 3  0.5 1   113.6 $source_2_y
+# MPS1 to MPS10 fill two rows of 100 fingers in one well, and MPRD1 to
+# MPRD4 stand between their segments, two in each row, symmetric about the
+# centre of the array. The MPRD fingers are 0.67 um wider than the MPS
+# fingers, so each MPRD is top-aligned with its row and hangs down into
+# the rail below it.
+set mprd_w    [expr {32.0 / 3}]
+set lower_row [settle_row $source_1_y [list \
+    mps_lower_1 10 20 mprd1 $mprd_w 3 mps_lower_2 10 60 mprd4 $mprd_w 3 mps_lower_3 10 20]]
+set upper_row [settle_row $source_2_y [list \
+    mps_upper_1 10 40 mprd2 $mprd_w 3 mps_upper_2 10 20 mprd3 $mprd_w 3 mps_upper_3 10 40]]
+mos mpg sg13_hv_pmos 3 0.5 1 113.6 $source_2_y
 rect nwell 0.7 26.6 116.3 50.84
 
-set gate_slots {}
-for {set k 0} {$k < 13} {incr k} {
-    lappend gate_slots [expr {int(($k + 0.5) * 63 / 13.0)}]
+# Supply rails; only the lower one reaches the right edge
+settle_rail $vdd_low_y $settle_width {mprd1 mprd4}
+settle_rail $vdd_mid_y 116.0 {mprd2 mprd3}
+foreach name {mps_lower_1 mps_lower_2 mps_lower_3} {
+    mos_legs $name 0 $vdd_low_y
 }
-set gate_drains {}
-set replica_drains {}
-for {set j 0} {$j < 63} {incr j} {
-    if {$j in $gate_slots} {
-        lappend gate_drains [expr {2 * $j + 1}]
-    } else {
-        lappend replica_drains [expr {2 * $j + 1}]
-    }
+foreach name {mps_upper_1 mps_upper_2 mps_upper_3 mpg} {
+    mos_legs $name 0 $vdd_mid_y
 }
-
-# Supply rails over n-taps; only the lower one reaches the right edge
-foreach {y x2} [list $vdd_low_y $settle_width $vdd_mid_y 116.0] {
-    rect m1 0.0 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
-    rect m2 0.0 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
-    ntap 1.3 [expr {$y - 0.35}] 113.1 [expr {$y + 0.2}]
-    stack 1.5 [expr {$y - 0.2}] 112.9 [expr {$y + 0.06}] 1 2
-}
-mos_legs mps_lower 0 $vdd_low_y
-mos_legs mps_upper 0 $vdd_mid_y
-mos_legs mpg 0 $vdd_mid_y
 name vdd 1 60.0 $vdd_low_y
 
-# replica and source_gate straps, the row's gate joined on the left
-foreach {name replica_y gate_y} {mps_lower 30.5 35.8 mps_upper 42.5 47.8} {
-    strap $name $replica_drains $replica_y 2.0
-    lassign [mos_gate $name 0] x y
-    strap $name $gate_drains $gate_y 0.6 [expr {$x - 0.2}]
+# replica and source_gate straps, each row's gates joined and taken down
+# on the left
+foreach {row replica_y gate_y reach} [list $lower_row 30.5 35.8 {} $upper_row 42.5 47.8 108.0] {
+    set replica_drains {}
+    set gate_drains {}
+    foreach name $row {
+        foreach index [settle_all $name] {
+            if {$index % 2 == 0} {
+                continue
+            }
+            if {[string match mprd* $name]} {
+                lappend gate_drains [stripe $name $index]
+            } else {
+                lappend replica_drains [stripe $name $index]
+            }
+        }
+    }
+    settle_strap $replica_drains $replica_y 2.0
+    set first [lindex $row 0]
+    hwire 1 [stripe $first 0] [stripe [lindex $row end] end] [lindex $::mos($first) 3] 0.16
+    lassign [mos_gate $first 0] x y
+    settle_strap $gate_drains $gate_y 0.6 [list [expr {$x - 0.2}] {*}$reach]
     vwire 2 $x $gate_y $y 0.4
 }
 
