@@ -324,44 +324,3 @@ C {sg13g2_pr/cap_cmim.sym} 1140 4200 0 0 {name=CF2 model=cap_cmim w=66.5u l=66.5
 C {lab_pin.sym} 1140 4170 0 0 {name=l159 lab=vb2}
 C {lab_pin.sym} 1140 4230 0 0 {name=l160 lab=vss}
 T {3 x 6.6 pF, RF return of T2} 1080 4255 0 0 0.2 0.2 {}
-T {---------------- wire loads} -100 4560 0 0 0.45 0.45 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4680 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 4650 0 0 {name=l161 lab=iref}
-C {lab_pin.sym} 0 4710 0 0 {name=l162 lab=vss}
-T {3f wire load} -60 4735 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 380 4680 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 380 4650 0 0 {name=l163 lab=vbp}
-C {lab_pin.sym} 380 4710 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 4680 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 760 4650 0 0 {name=l165 lab=qref_c}
-C {lab_pin.sym} 760 4710 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 4680 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1140 4650 0 0 {name=l167 lab=qref_b}
-C {lab_pin.sym} 1140 4710 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 4680 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1520 4650 0 0 {name=l169 lab=helper_c}
-C {lab_pin.sym} 1520 4710 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 4680 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 4650 0 0 {name=l171 lab=noref}
-C {lab_pin.sym} 1900 4710 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 4960 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 4930 0 0 {name=l173 lab=vb}
-C {lab_pin.sym} 0 4990 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 380 4960 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 380 4930 0 0 {name=l175 lab=en}
-C {lab_pin.sym} 380 4990 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 4960 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 760 4930 0 0 {name=l177 lab=enb}
-C {lab_pin.sym} 760 4990 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 4960 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1140 4930 0 0 {name=l913 lab=d12}
-C {lab_pin.sym} 1140 4990 0 0 {name=l914 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 4960 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1520 4930 0 0 {name=l919 lab=clamp_e}
-C {lab_pin.sym} 1520 4990 0 0 {name=l920 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 4960 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 4930 0 0 {name=l937 lab=d0}
-C {lab_pin.sym} 1900 4990 0 0 {name=l938 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 5240 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 5210 0 0 {name=l939 lab=vcas}
-C {lab_pin.sym} 0 5270 0 0 {name=l940 lab=vss}

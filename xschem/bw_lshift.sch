@@ -96,26 +96,3 @@ C {lab_pin.sym} 740 1440 0 0 {name=l50 lab=logic_off}
 C {lab_pin.sym} 780 1470 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 780 1440 0 1 {name=l52 lab=vss}
 T {holds in_hv low without vdd_logic} 700 1495 0 0 0.2 0.2 {}
-T {---------------- wire loads} -100 1800 0 0 0.45 0.45 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1920 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1890 0 0 {name=l53 lab=in}
-C {lab_pin.sym} 0 1950 0 0 {name=l54 lab=vss}
-T {2f wire load} -60 1975 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 380 1920 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 380 1890 0 0 {name=l55 lab=in_n}
-C {lab_pin.sym} 380 1950 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 1920 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 760 1890 0 0 {name=l57 lab=in_hv_n}
-C {lab_pin.sym} 760 1950 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 1920 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1140 1890 0 0 {name=l59 lab=in_hv}
-C {lab_pin.sym} 1140 1950 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 1920 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1520 1890 0 0 {name=l61 lab=out}
-C {lab_pin.sym} 1520 1950 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 1920 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1900 1890 0 0 {name=l63 lab=outb}
-C {lab_pin.sym} 1900 1950 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2280 1920 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2280 1890 0 0 {name=l65 lab=logic_off}
-C {lab_pin.sym} 2280 1950 0 0 {name=l66 lab=vss}

@@ -569,98 +569,3 @@ C {lab_pin.sym} 1120 5400 0 0 {name=l358 lab=bulk_n}
 C {lab_pin.sym} 1160 5430 0 1 {name=l359 lab=vss}
 C {lab_pin.sym} 1160 5400 0 1 {name=l360 lab=vss}
 T {ends the boost, 3.1 V drain at ff} 1080 5455 0 0 0.2 0.2 {}
-T {---------------- wire loads} -100 5760 0 0 0.45 0.45 {}
-C {sg13g2_pr/cap_cpara.sym} 0 5880 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 5850 0 0 {name=l361 lab=pre}
-C {lab_pin.sym} 0 5910 0 0 {name=l362 lab=vss}
-T {3f wire load} -60 5935 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 380 5880 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 380 5850 0 0 {name=l363 lab=preb}
-C {lab_pin.sym} 380 5910 0 0 {name=l364 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 5880 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 760 5850 0 0 {name=l365 lab=en}
-C {lab_pin.sym} 760 5910 0 0 {name=l366 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 5880 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1140 5850 0 0 {name=l367 lab=iref}
-C {lab_pin.sym} 1140 5910 0 0 {name=l368 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 5880 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1520 5850 0 0 {name=l369 lab=vb}
-C {lab_pin.sym} 1520 5910 0 0 {name=l370 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 5880 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 5850 0 0 {name=l371 lab=source_gate}
-C {lab_pin.sym} 1900 5910 0 0 {name=l372 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 6160 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 6130 0 0 {name=l373 lab=source_d}
-C {lab_pin.sym} 0 6190 0 0 {name=l374 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 380 6160 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 380 6130 0 0 {name=l375 lab=replica}
-C {lab_pin.sym} 380 6190 0 0 {name=l376 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 6160 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 760 6130 0 0 {name=l377 lab=pre_n}
-C {lab_pin.sym} 760 6190 0 0 {name=l378 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 6160 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1140 6130 0 0 {name=l379 lab=pre_on}
-C {lab_pin.sym} 1140 6190 0 0 {name=l380 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 6160 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1520 6130 0 0 {name=l381 lab=switch_gate}
-C {lab_pin.sym} 1520 6190 0 0 {name=l382 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 6160 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 6130 0 0 {name=l383 lab=dummy_gate}
-C {lab_pin.sym} 1900 6190 0 0 {name=l384 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 6440 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 6410 0 0 {name=l385 lab=released}
-C {lab_pin.sym} 0 6470 0 0 {name=l386 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 380 6440 0 0 {name=CW14 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 380 6410 0 0 {name=l387 lab=hold}
-C {lab_pin.sym} 380 6470 0 0 {name=l388 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 6440 0 0 {name=CW15 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 760 6410 0 0 {name=l389 lab=feed_gate}
-C {lab_pin.sym} 760 6470 0 0 {name=l390 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 6440 0 0 {name=CW16 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1140 6410 0 0 {name=l391 lab=feed_keep}
-C {lab_pin.sym} 1140 6470 0 0 {name=l392 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 6440 0 0 {name=CW17 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1520 6410 0 0 {name=l393 lab=feed_cut}
-C {lab_pin.sym} 1520 6470 0 0 {name=l394 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 6440 0 0 {name=CW18 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 6410 0 0 {name=l395 lab=feed_late}
-C {lab_pin.sym} 1900 6470 0 0 {name=l396 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 6720 0 0 {name=CW19 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 6690 0 0 {name=l397 lab=hold_n}
-C {lab_pin.sym} 0 6750 0 0 {name=l398 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 380 6720 0 0 {name=CW20 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 380 6690 0 0 {name=l399 lab=keep_mid}
-C {lab_pin.sym} 380 6750 0 0 {name=l400 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 6720 0 0 {name=CW21 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 760 6690 0 0 {name=l401 lab=keep_low}
-C {lab_pin.sym} 760 6750 0 0 {name=l402 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 6720 0 0 {name=CW22 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1140 6690 0 0 {name=l403 lab=hold_mid}
-C {lab_pin.sym} 1140 6750 0 0 {name=l404 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 6720 0 0 {name=CW23 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1520 6690 0 0 {name=l405 lab=nand_mid}
-C {lab_pin.sym} 1520 6750 0 0 {name=l406 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 6720 0 0 {name=CW24 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 6690 0 0 {name=l407 lab=timer_r}
-C {lab_pin.sym} 1900 6750 0 0 {name=l408 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 7000 0 0 {name=CW25 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 6970 0 0 {name=l409 lab=bulk_timer}
-C {lab_pin.sym} 0 7030 0 0 {name=l410 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 380 7000 0 0 {name=CW26 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 380 6970 0 0 {name=l411 lab=bulk_mid}
-C {lab_pin.sym} 380 7030 0 0 {name=l412 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 7000 0 0 {name=CW27 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 760 6970 0 0 {name=l413 lab=bulk}
-C {lab_pin.sym} 760 7030 0 0 {name=l414 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 7000 0 0 {name=CW28 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1140 6970 0 0 {name=l415 lab=bulk_n}
-C {lab_pin.sym} 1140 7030 0 0 {name=l416 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 7000 0 0 {name=CW29 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1520 6970 0 0 {name=l417 lab=boost_bottom}
-C {lab_pin.sym} 1520 7030 0 0 {name=l418 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 7000 0 0 {name=CW30 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 6970 0 0 {name=l419 lab=boost_top}
-C {lab_pin.sym} 1900 7030 0 0 {name=l420 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 7280 0 0 {name=CW31 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 7250 0 0 {name=l421 lab=boost_gate}
-C {lab_pin.sym} 0 7310 0 0 {name=l422 lab=vss}

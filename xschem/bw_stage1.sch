@@ -91,37 +91,6 @@ m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l19 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 400 30 0 0 {name=l20 sig_type=std_logic lab=vc1}
 T {1.5 kohm across T2 primary for stage 1 mu} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 200 0 0 {name=CW1
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} -200 170 0 0 {name=l21 sig_type=std_logic lab=rf_in}
-C {lab_pin.sym} -200 230 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 200 0 0 {name=CW2
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} -100 170 0 0 {name=l23 sig_type=std_logic lab=t1p}
-C {lab_pin.sym} -100 230 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 400 0 0 {name=CW3
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} -200 370 0 0 {name=l25 sig_type=std_logic lab=b1}
-C {lab_pin.sym} -200 430 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 400 0 0 {name=CW4
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} -100 370 0 0 {name=l27 sig_type=std_logic lab=e1}
-C {lab_pin.sym} -100 430 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CW5
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l29 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 0 430 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {==============================================
 bw_stage1.sch  input stage of beam-wake
 ==============================================} -560 -600 0 0 0.3 0.3 {}
-T {estimated wire loads} -240 480 0 0 0.3 0.3 {}
