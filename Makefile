@@ -19,7 +19,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists spiceinit layout plot sim crossings test design clean
 
-all: netlists spiceinit build/seq/bw_seq.vvp
+all: netlists layout spiceinit build/seq/bw_seq.vvp
 
 # ---------------------------------------------------------------- netlists
 # xschem comments out the top cell's .subckt and .ends, which are restored so
@@ -107,7 +107,7 @@ CROSS_CORNERS := ss_cold+1.65 ss_hot+1.65 ff_cold+1.35 ff_hot+1.35 \
 CROSS_RUNS    := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),build/crossings/$(bench)@$(corner).log))
 
 crossings: $(CROSS_RUNS)
-	@grep -h '^[a-z_]* [a-z_]*: ' $(CROSS_RUNS)
+	$(PYTHON) bench/crossings_report.py build/crossings doc/crossings.md
 
 build/crossings/%.log: all
 	mkdir -p build/crossings
