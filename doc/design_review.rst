@@ -8,7 +8,10 @@ beam-wake design review
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand from the kit's
 model cards and reported the faults that they could show. A second reading of
-the plan and the specification added the cases R2-1 and R2-2. The table in
+the plan and the specification added the cases R2-1 and R2-2. A review of
+the first cut read its netlists and ran the sp, noise, wake and supply_order
+benches, some with extra probes, at tt, ss_hot and ff_cold (schematic), and
+added the cases R3-1 to R3-7, each reproduced in a simulation. The table in
 section 2 gives each fault, its severity, the fix in the design and the test
 or run that covers it. Rows, benches and corners are those of
 signoff/beam_wake.toml.
@@ -105,9 +108,12 @@ The findings are listed in the following table.
      - With vdd up and vdd_logic or the reference at 0, the level shifters
        start in a random state and avalanche can turn the stages on.
      - medium
-     - The level shifters power up low from vdd alone. The bias stays clamped
-       until the iref mirror carries current.
-     - supply_order row (supply current at most 5 uA at every corner)
+     - The first stage of each level shifter is a static inverter on vdd
+       driven by its input, and a detector on vdd clamps the shifter low
+       while vdd_logic is absent, so en and pre power up low (R3-2). The
+       bias stays clamped until the iref mirror carries current.
+     - supply_order row (supply current at most 5 uA at every corner);
+       supply_order_en, supply_order_pre and supply_order_ramps rows
    * - DR-11
      - With the clock stopped, enable low never turns the bias off, and the
        synchroniser makes the turn-on 10 to 15 ns.
@@ -149,7 +155,76 @@ The findings are listed in the following table.
      - A configuration of kind analog for bw_core, with the same benches and
        limits on the extracted netlist, comes with the layout. Until then the
        layout and that configuration stand in signoff/pending.
-     - signoff/pending rows bw_core-layout and bw_core-analog
+     - signoff/bw_core.toml (DRC, LVS, extraction and its sp row); the
+       rows of signoff/beam_wake.toml on the extracted core stand in
+       signoff/pending (bw_core-extracted)
+   * - R3-1
+     - At ff_cold, with qref_c clamped and MPU2 released, helper_c floated
+       through precharge and was coupled to 1.750 V, 0.10 V above vdd; QH
+       then turned on from a Vce of 1.74 V with its base fed by MP2's
+       current source, and ic1 dipped by about a third between 70 and
+       100 ns (wake bench with helper_c probed).
+     - high
+     - An iref unit sinks 50 uA from helper_c during precharge, and the
+       qref_c clamp passes through the diode QC, so qref_c rests one Vbe up
+       (failure note 2.14). The wake and pd benches print the largest Vce
+       of Qref and QH while each carries more than 1 uA, and the wake bench
+       prints the stages' Vce with their current at that moment.
+     - vce_fed_wake and vce_fed_pd rows (1.3 V at most, every corner,
+       schematic); on the extracted core QH conducts 2.4 uA at 1.67 V at
+       ff_cold and ff_hot, which stands in signoff/pending
+   * - R3-2
+     - With vdd up and vdd_logic at 0, en ended at vdd at tt, ss_cold,
+       ff_cold and ff_hot, and pre too at ff_cold; with the reference on,
+       the amplifier drew 8.7 mA at tt and 12.3 mA at ff_cold
+       (supply_order bench with en and pre measured).
+     - high
+     - A static first stage on vdd and a vdd_logic detector that clamps
+       each shifter low while vdd_logic is absent (failure note 2.8).
+     - supply_order_ramps, supply_order_en, supply_order_pre,
+       supply_order_enb and supply_order_preb rows: vdd ramps of 1 ns to
+       10 us, reference off and on, every corner
+   * - R3-3
+     - The collector currents sat 5 to 14 % under 3.2 and 4.0 mA and moved
+       with the corner (ic1 2.74 mA at ss_cold, sp bench).
+     - medium
+     - The bench reference's mirror was resized (failure note 4.4), and the
+       x8 units and the iref diode run at one drain voltage through
+       cascodes biased from vcas (failure note 2.15).
+     - bias_error row (5 % at most, every corner)
+   * - R3-4
+     - The bias_loop row read an overshoot under 0.01 %, which gave no
+       margin of the helper loop.
+     - medium
+     - The loop_gain bench breaks the helper loop at the MPH gates by
+       Tian's method in .ac and prints the crossover and the phase margin
+       with precharge low (failure note 4.5 on self-heating in .ac).
+     - bias_loop_margin row (45 degrees at least, every corner)
+   * - R3-5
+     - At ss_hot the collector currents started to rise 17 ns after
+       precharge, vb1 was still rising at release (residual -10 mV) and
+       the wake took 81.6 ns.
+     - medium
+     - Bootstrapped NMOS switches for a bulk phase, a feed of its own for
+       the replica source, and a release with iref settled (failure notes
+       2.17 and 2.20). The aim of 3 mV and 70 ns is not a limit.
+     - wake bench figures settle_ns and residual_vb1_mv, residual_vb2_mv
+       at every corner and in mismatch (README, results)
+   * - R3-6
+     - ready rose 65.1 ns after enable while the currents reached 2 % only
+       at 72.8 to 81.6 ns, and ic1 was still 15 % low at ready (tt).
+     - low
+     - The settle count of the sequencer is chosen so that ready follows
+       the 2 % settling; the wake bench prints ready minus settling.
+     - ready_after_settling row (0 ns at least, every corner)
+   * - R3-7
+     - While enabled, bw_settle steered 1 mA of iref units into its spare
+       diode for good, 1.5 mW of the 13.1 mW at tt.
+     - low
+     - The replica feed has a gate net of its own, isolated from iref by
+       MPF and cut at its drain after release (failure note 2.16).
+     - sp bench power at every corner; wake bench ic1_release_pct and
+       ic2_release_pct (currents at the release)
 
 3 Bias loop that only sources
 =============================

@@ -1,6 +1,6 @@
 # beam-wake design failures
 
-Each note gives what failed, its cause and the fix. Figures are from the schematic.
+Each note gives what failed, its cause and the fix. Figures are from the schematic, except in section 5, which names the netlist of each.
 
 ## 1 RF stages
 
@@ -181,3 +181,26 @@ The figures of this note come from a deck of the mirror alone, with the sign-off
 ### 4.5 Small-signal npn13G2 with self-heating
 
 The figures of this note come from the loop_gain bench at tt, from copies of its deck with a DC offset or a step, and from a deck of one npn13G2 with the tt header. Tian's loop gain first read -11900 at 1 Hz, a positive-feedback loop, while a 1 mV offset in the probe source moved the split side by -0.33 uV in two operating points (a return ratio near +3000). A single npn13G2 (Nx=1, 0.37 mA, 128 ohm of emitter degeneration, tt) shows the cause. With the kit's self-heating on, ngspice-45's .ac gives an output conductance of -14.2 uS up to the thermal pole near 33 MHz. .op and a 1 MHz sine in .tran both give +16 uS. The loop_gain bench therefore sets selft=0 on every npn13G2 of its own netlist copy. A 20 uA step drawn from qref_c in a transient at tt overshoots vb by 25.9 % with self-heating and by 23.0 % without, so the thermal network costs a few degrees of the margin that the bench prints. Every other .ac or .sp result below about 100 MHz carries the same error.
+
+## 5 Layout and extraction
+
+### 5.1 Emitter bypass above the MIM area limit
+
+One 10 pF cap_cmim is about 6670 um2, over the 5625 um2 (75 um square) that the kit's DRC deck allows for one MIM device. Each emitter bypass is two devices of 57.7 um, in the schematic and the layout alike.
+
+### 5.2 Poly resistors without EXTBlock
+
+Magic writes rppd without the EXTBlock layer (111/0), and the kit's KLayout LVS then does not see the resistors. layout/extblock.py adds EXTBlock over the poly of every rppd cell of the GDS that Magic wrote, as the make target's last step.
+
+### 5.3 npn13G2 from Magic's generator
+
+The npn13G2 that Magic's generator draws is refused by the kit's DRC deck. The devices come from the kit's KLayout PCells (layout/npn.py, Nx = 1, 4 and 5), read into Magic after `gds readonly true`, which keeps their layers as drawn.
+
+### 5.4 Estimated wire loads refused by LVS
+
+The leaf schematics carried cparasitic wire loads, which are ideal elements that LVS refuses. They were removed from the schematics once the layout stood, and the extraction gives the wiring capacitance in their place.
+
+### 5.5 Operating point of the extracted core in mismatch at ff_cold
+
+With the extracted core, the operating point of the sp bench failed in 7 of the 20 mismatch samples at ff_cold: dynamic gmin, true gmin and source stepping and the transient operating point all failed, and every node was NaN. The nominal runs converge at the five corners, the samples at tt, ss_cold and ss_hot converge, and the schematic converges in all 20 samples at ff_cold. Each failing run prints ngspice's "temperature limiting function received NaN", which passing runs print as well; it comes from the self-heating of the npn13G2. Switching self-heating off on every npn13G2 made every sample converge, which places the cause in the thermal nodes, but it changes the model and is no fix. Nodesets on the thermal nodes of Qref and QH, options of the solver (gmin, abstol, vntol, reltol, KLU, rshunt left out) and a trickle current into the replica each moved which samples converged without making all of them converge. The 21 attempts and their samples are recorded in runs/op_ff_cold_mismatch.md. In signoff/bw_core.toml, whose decks also take the extracted buffers of the kit, the nominal run at ff_cold fails the same way. A DC sweep of temperature from 27 to -40 C on that deck converges at every step, to vb1 of 0.930 V and c1 of 1.251 V at -40 C, so the operating point exists and is reached by continuation from 27 C; the op and sp analyses start from ngspice's junction guesses and do not reach it. The core's own row at ff_cold and beam_wake's rows on the extracted core stand in signoff/pending.
+
