@@ -171,8 +171,9 @@ The findings are listed in the following table.
        of Qref and QH while each carries more than 1 uA, and the wake bench
        prints the stages' Vce with their current at that moment.
      - vce_fed_wake and vce_fed_pd rows (1.3 V at most, every corner,
-       schematic); on the extracted core QH conducts 2.4 uA at 1.67 V at
-       ff_cold and ff_hot, which stands in signoff/pending
+       schematic); on the extracted core the row reads 1.67 V from charge
+       coupled into QH's emitter resistor at the enable edge while QH is off,
+       which stands in signoff/pending
    * - R3-2
      - With vdd up and vdd_logic at 0, en ended at vdd at tt, ss_cold,
        ff_cold and ff_hot, and pre too at ff_cold; with the reference on,

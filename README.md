@@ -79,7 +79,7 @@ The verdict is SIGNOFF OPEN. The rows of the noise model, the wake model and the
 
 bw_core is drawn by Magic Tcl scripts in layout/ (`make layout`): the two stages in a substrate ring at the bottom, the bias, switches and level shifters in a band above them, and the filter and bypass capacitors at the top. `signoff run signoff/bw_core.toml` gives zero DRC errors, an LVS match and the extracted netlist, with an area of 111733 um2 (bw_core.area_um2) and 2438.5 fF of wiring capacitance (bw_core.wiring_fF), and its planted layout fault (a via stack left out) is caught by LVS. Its one row, the largest Vce of every npn13G2 on the extracted core, is met at tt (1.004 V), ss_cold (0.824 V), ss_hot (0.808 V) and ff_hot (1.188 V), but ngspice finds no operating point at ff_cold, so the verdict is SIGNOFF OPEN with that row in signoff/pending (failure note 5.5).
 
-A run of beam_wake's benches on the extracted core (the configuration with the layout, stopped after 40 min) met every sp and noise row at the five corners and the function row at all five, with gain at 28 GHz of 16.7 dB and NF of 3.33 dB at ss_hot. The wake bench gave 51.6 to 61.4 ns with residuals of -1.75 to +0.75 mV at tt, ss_cold, ff_cold and ff_hot, within the aim of 3 mV and 70 ns of R3-5. It also found QH conducting 2.4 uA at a Vce of 1.67 V at ff_cold and ff_hot (1.52 V at tt), against the 1.3 V of R3-1, and its operating point failed at ss_hot; and 7 of the 20 mismatch samples of the sp bench at ff_cold found no operating point. Those items keep beam_wake on the schematic for now (signoff/pending, bw_core-extracted).
+A run of beam_wake's benches on the extracted core (the configuration with the layout, stopped after 40 min) met every sp and noise row at the five corners and the function row at all five, with gain at 28 GHz of 16.7 dB and NF of 3.33 dB at ss_hot. The wake bench gave 51.6 to 61.4 ns with residuals of -1.75 to +0.75 mV at tt, ss_cold, ff_cold and ff_hot, within the aim of 3 mV and 70 ns of R3-5. Its row of R3-1 read 1.67 V at ff_cold and ff_hot (1.52 V at tt) against 1.3 V, from 0.1 to 0.4 ns at the enable edge in which QH's emitter resistor carries up to 2.5 uA while QH's Vbe is under 1 mV: charge that the wiring capacitance couples into helper_e, which the bench takes for QH's current. Its operating point failed at ss_hot, and 7 of the 20 mismatch samples of the sp bench at ff_cold found no operating point. Those items keep beam_wake on the schematic for now (signoff/pending, bw_core-extracted).
 
 The probes of the benches read nets of bw_core that keep their names after extraction (xlna.vb1, xlna.c1, xlna.xcore.qref_c, helper_c, replica and the like), so one deck serves both netlists. The sp bench at tt, `signoff sim signoff/beam_wake.toml sp --corner tt --samples 0` with `--schematic` and on the extracted core, gives:
 

@@ -204,3 +204,7 @@ The leaf schematics carried cparasitic wire loads, which are ideal elements that
 
 With the extracted core, the operating point of the sp bench failed in 7 of the 20 mismatch samples at ff_cold: dynamic gmin, true gmin and source stepping and the transient operating point all failed, and every node was NaN. The nominal runs converge at the five corners, the samples at tt, ss_cold and ss_hot converge, and the schematic converges in all 20 samples at ff_cold. Each failing run prints ngspice's "temperature limiting function received NaN", which passing runs print as well; it comes from the self-heating of the npn13G2. Switching self-heating off on every npn13G2 made every sample converge, which places the cause in the thermal nodes, but it changes the model and is no fix. Nodesets on the thermal nodes of Qref and QH, options of the solver (gmin, abstol, vntol, reltol, KLU, rshunt left out) and a trickle current into the replica each moved which samples converged without making all of them converge. The 21 attempts and their samples are recorded in runs/op_ff_cold_mismatch.md. In signoff/bw_core.toml, whose decks also take the extracted buffers of the kit, the nominal run at ff_cold fails the same way. A DC sweep of temperature from 27 to -40 C on that deck converges at every step, to vb1 of 0.930 V and c1 of 1.251 V at -40 C, so the operating point exists and is reached by continuation from 27 C; the op and sp analyses start from ngspice's junction guesses and do not reach it. The core's own row at ff_cold and beam_wake's rows on the extracted core stand in signoff/pending.
 
+
+### 5.6 Charge in QH's emitter resistor read as QH's current
+
+The wake and pd benches take QH's current as v(helper_e) over its 430 ohm emitter resistor. On the extracted core (wake bench, a sign-off run of beam_wake with the layout, stopped) that reading passes 1 uA for 0.1 to 0.4 ns at the enable edge, up to 2.5 uA, while helper_c stands at 1.52 to 1.67 V and QH's Vbe is under 1 mV, so QH is off: the wiring capacitance couples the edge into helper_e. The row vce_fed_wake then reads 1.67 V at ff_cold and ff_hot. The schematic shows no such spike: between 37 and 39 ns the same reading stays within -0.05 and +0.02 uA (ff_cold). The fix, not made yet, is a reading of QH's own current that serves both netlists; until then the row judges the schematic only, and the case stands in signoff/pending.
