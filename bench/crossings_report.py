@@ -73,7 +73,9 @@ def main(folder, out):
     rows += ["", "## Rows missed", ""]
     rows += missed if missed else ["None."]
     rows += ["", "The row nf_band_stretch is set at the typical corner only; `--corner` runs it at each",
-             "crossing as well, so a miss there is shown and judges nothing. Every other row is met."]
+             "crossing as well, so a miss there is shown and judges nothing."]
+    if all(line.split(": ", 1)[1].startswith("nf_band_stretch,") for line in missed):
+        rows[-1] += " Every other row is met."
     Path(out).write_text("\n".join(rows) + "\n")
 
 

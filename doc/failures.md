@@ -186,11 +186,11 @@ The figures of this note come from the loop_gain bench at tt, from copies of its
 
 ### 5.1 Emitter bypass above the MIM area limit
 
-One 10 pF cap_cmim is about 6670 um2, over the 5625 um2 (75 um square) that the kit's DRC deck allows for one MIM device. Each emitter bypass is two devices of 57.7 um, in the schematic and the layout alike.
+One 10 pF cap_cmim is about 6670 um2, over the kit's limit of 5625 um2 (75 um square) for one MIM device. Each emitter bypass is two devices of 57.7 um, in the schematic and the layout alike.
 
 ### 5.2 Poly resistors without EXTBlock
 
-Magic writes rppd without the EXTBlock layer (111/0), and the kit's KLayout LVS then does not see the resistors. layout/extblock.py adds EXTBlock over the poly of every rppd cell of the GDS that Magic wrote, as the make target's last step.
+Magic writes rppd without the EXTBlock layer (111/0), which the kit's rppd carries. layout/extblock.py adds EXTBlock over the poly of every rppd cell of the GDS that Magic wrote, as the make target's last step.
 
 ### 5.3 npn13G2 from Magic's generator
 
@@ -202,7 +202,7 @@ The leaf schematics carried cparasitic wire loads, which are ideal elements that
 
 ### 5.5 Operating point of the extracted core in mismatch at ff_cold
 
-With the extracted core, the operating point of the sp bench failed in 7 of the 20 mismatch samples at ff_cold: dynamic gmin, true gmin and source stepping and the transient operating point all failed, and every node was NaN. The nominal runs converge at the five corners, the samples at tt, ss_cold and ss_hot converge, and the schematic converges in all 20 samples at ff_cold. Each failing run prints ngspice's "temperature limiting function received NaN", which passing runs print as well; it comes from the self-heating of the npn13G2. Switching self-heating off on every npn13G2 made every sample converge, which places the cause in the thermal nodes, but it changes the model and is no fix. Nodesets on the thermal nodes of Qref and QH, options of the solver (gmin, abstol, vntol, reltol, KLU, rshunt left out) and a trickle current into the replica each moved which samples converged without making all of them converge. The 21 attempts and their samples are recorded in runs/op_ff_cold_mismatch.md. In signoff/bw_core.toml, whose decks also take the extracted buffers of the kit, the nominal run at ff_cold fails the same way. A DC sweep of temperature from 27 to -40 C on that deck converges at every step, to vb1 of 0.930 V and c1 of 1.251 V at -40 C, so the operating point exists and is reached by continuation from 27 C; the op and sp analyses start from ngspice's junction guesses and do not reach it. The core's own row at ff_cold and beam_wake's rows on the extracted core stand in signoff/pending.
+With the extracted core, the operating point of the sp bench failed in 7 of the 20 mismatch samples at ff_cold: dynamic gmin, true gmin and source stepping and the transient operating point all failed, and every node was NaN. The nominal runs of beam_wake's decks converge at the five corners, the samples at tt, ss_cold and ss_hot converge, and the schematic converges in all 20 samples at ff_cold. Each failing run prints ngspice's "temperature limiting function received NaN", which passing runs print as well; it comes from the self-heating of the npn13G2. Switching self-heating off on every npn13G2 made every sample converge, which places the cause in the thermal nodes, but it changes the model and is no fix. Nodesets on the thermal nodes of Qref and QH, options of the solver (gmin, abstol, vntol, reltol, KLU, rshunt left out) and a trickle current into the replica each moved which samples converged without making all of them converge. The attempts and their samples are recorded in runs/op_ff_cold_mismatch.md. In signoff/bw_core.toml, whose decks also take the extracted buffers of the kit, the nominal run at ff_cold fails the same way. A DC sweep of temperature from 27 to -40 C on that deck converges at every step, to vb1 of 0.930 V and c1 of 1.251 V at -40 C, so the operating point exists and is reached by continuation from 27 C; the op and sp analyses start from ngspice's junction guesses and do not reach it. The core's own row at ff_cold and beam_wake's rows on the extracted core stand in signoff/pending.
 
 
 ### 5.6 Charge in QH's emitter resistor read as QH's current

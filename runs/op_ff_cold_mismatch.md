@@ -10,7 +10,7 @@ dynamic gmin, true gmin, source stepping and the transient operating point
 all fail; every node is then NaN. Samples 1, 2, 3, 16 and 20 were used; the
 schematic passes all 20 samples at ff_cold (same bench, `--schematic`).
 
-The nominal run converges at all five corners, and the 20 samples converge
+The nominal run of beam_wake's sp deck converges at all five corners, and the 20 samples converge
 at tt, ss_cold and ss_hot (sp bench, `--corner`, extracted). At ff_cold 7 of
 20 samples failed with the [spice] options of beam_wake.toml.
 
