@@ -17,9 +17,9 @@ BENCHES    := sp noise wake pd supply_order function bias_loop loop_gain seq_sim
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlists spiceinit layout plot sim crossings test design clean
+.PHONY: all netlists spiceinit layout pex plot sim crossings test design clean
 
-all: netlists layout spiceinit build/seq/bw_seq.vvp
+all: netlists layout pex spiceinit build/seq/bw_seq.vvp
 
 # ---------------------------------------------------------------- netlists
 # xschem comments out the top cell's .subckt and .ends, which are restored so
@@ -58,6 +58,17 @@ build/layout/bw_core.gds: $(wildcard layout/*.tcl) layout/extblock.py build/layo
 
 build/layout:
 	mkdir -p $@
+
+# ---------------------------------------------------------------- extraction
+# The netlist that the sign-off simulates: Magic's extraction of bw_core
+# (signoff extract), with the parallel MOS fingers that Magic writes one by
+# one merged into one instance each (layout/merge_fingers.py).
+pex: build/pex/bw_core.spice
+
+build/pex/bw_core.spice: build/layout/bw_core.gds layout/merge_fingers.py netlist/bw_core.spice $(NETLISTS)
+	$(SIGNOFF) extract signoff/bw_core.toml bw_core -D pex=
+	mkdir -p build/pex
+	$(PYTHON) layout/merge_fingers.py build/extracted/bw_core.spice $@
 
 plot: doc/bw_core_layout.png
 

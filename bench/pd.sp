@@ -66,7 +66,8 @@ let qref_vce = v(xlna.xcore.qref_c) - v(xlna.xcore.qref_e)
 let qref_ve = v(xlna.xcore.qref_e)
 let helper_vce = v(xlna.xcore.helper_c) - v(xlna.xcore.helper_e)
 let helper_ve = v(xlna.xcore.helper_e)
-wrdata pd_vce.dat qref_vce qref_ve helper_vce helper_ve
+let helper_vbe = v(xlna.xcore.qref_c) - v(xlna.xcore.helper_e)
+wrdata pd_vce.dat qref_vce qref_ve helper_vce helper_ve helper_vbe
 .endc
 
 .end

@@ -56,9 +56,10 @@ let qref_vce = v(xlna.xcore.qref_c) - v(xlna.xcore.qref_e)
 let qref_ve = v(xlna.xcore.qref_e)
 let helper_vce = v(xlna.xcore.helper_c) - v(xlna.xcore.helper_e)
 let helper_ve = v(xlna.xcore.helper_e)
+let helper_vbe = v(xlna.xcore.qref_c) - v(xlna.xcore.helper_e)
 let q1_vce = v(xlna.c1) - v(xlna.e1)
 let q2_vce = v(xlna.c2) - v(xlna.e2)
-wrdata wake_vce.dat qref_vce qref_ve helper_vce helper_ve q1_vce ic1 q2_vce ic2
+wrdata wake_vce.dat qref_vce qref_ve helper_vce helper_ve helper_vbe q1_vce ic1 q2_vce ic2
 wrdata wake_release.dat ready iref
 let vce_q1 = vecmax(v(xlna.c1) - v(xlna.e1))
 let vce_q2 = vecmax(v(xlna.c2) - v(xlna.e2))

@@ -155,9 +155,9 @@ The findings are listed in the following table.
      - A configuration of kind analog for bw_core, with the same benches and
        limits on the extracted netlist, comes with the layout. Until then the
        layout and that configuration stand in signoff/pending.
-     - signoff/bw_core.toml (DRC, LVS, extraction and its sp row); the
-       rows of signoff/beam_wake.toml on the extracted core stand in
-       signoff/pending (bw_core-extracted)
+     - signoff/bw_core.toml (DRC, LVS, extraction and its sp row, SIGNOFF
+       PASS); every row of signoff/beam_wake.toml is judged on the
+       extracted core
    * - R3-1
      - At ff_cold, with qref_c clamped and MPU2 released, helper_c floated
        through precharge and was coupled to 1.750 V, 0.10 V above vdd; QH
@@ -171,9 +171,9 @@ The findings are listed in the following table.
        of Qref and QH while each carries more than 1 uA, and the wake bench
        prints the stages' Vce with their current at that moment.
      - vce_fed_wake and vce_fed_pd rows (1.3 V at most, every corner,
-       schematic); on the extracted core the row reads 1.67 V from charge
-       coupled into QH's emitter resistor at the enable edge while QH is off,
-       which stands in signoff/pending
+       extracted core); QH's current counts only where its Vbe reaches
+       0.45 V, since the wiring couples charge into its emitter resistor at
+       the enable edge while QH is off (failure note 5.6)
    * - R3-2
      - With vdd up and vdd_logic at 0, en ended at vdd at tt, ss_cold,
        ff_cold and ff_hot, and pre too at ff_cold; with the reference on,

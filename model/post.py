@@ -25,6 +25,13 @@ RELEASE_WINDOW = 30e-9
 QREF_EMITTER_OHM = 128.0
 HELPER_EMITTER_OHM = 430.0
 ON_AMPERE = 1e-6
+# QH's emitter resistor also carries the charge that the wiring couples into
+# helper_e at the enable edge, while QH is off (doc/failures.md, note 5.6).
+# An npn13G2 of one emitter needs 0.574 V for 1 uA at 85 C with the hbt bcs
+# models, the lowest of the corners (bench/design/npn_vbe_on.sp), and
+# carries about 20 nA at 0.45 V: a reading of QH above 1 uA with its Vbe
+# under 0.45 V is that charge, not QH's current.
+HELPER_VBE_ON_V = 0.45
 
 
 def sp(folder):
@@ -95,14 +102,15 @@ def wake(folder):
 
 def fed_vce(path, stages=False):
     """Largest Vce of the current-fed npn13G2 (Qref, QH) while conducting, and of the stages if asked."""
-    names = ["time", "qref_vce", "qref_ve", "helper_vce", "helper_ve"]
+    names = ["time", "qref_vce", "qref_ve", "helper_vce", "helper_ve", "helper_vbe"]
     if stages:
         names += ["q1_vce", "ic1", "q2_vce", "ic2"]
     data = measure.read_table(path, names)
     time = data["time"].real
+    helper_on = data["helper_vbe"].real >= HELPER_VBE_ON_V
     devices = {
         "qref": (data["qref_vce"].real, data["qref_ve"].real / QREF_EMITTER_OHM),
-        "helper": (data["helper_vce"].real, data["helper_ve"].real / HELPER_EMITTER_OHM),
+        "helper": (data["helper_vce"].real, np.where(helper_on, data["helper_ve"].real / HELPER_EMITTER_OHM, 0.0)),
     }
     figures = {}
     for name, (vce, current) in devices.items():

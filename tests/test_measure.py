@@ -196,11 +196,12 @@ def write_wake_run(folder, ready_at=90e-9, with_release=True):
     helper_ve = np.where(time >= 80e-9, 21.5e-3, 0.0)
     qref_vce = np.where(time >= 70e-9, 0.8, 1.5)
     helper_vce = np.where(time >= 80e-9, 0.9 - 0.1 * (time >= 90e-9), 1.5)
+    helper_vbe = np.where(time >= 80e-9, 0.8, 0.0)
     q1_vce = 1.5 - 100.0 * ic1
     q2_vce = 1.5 - 80.0 * ic2
-    columns = np.column_stack([time, qref_vce, qref_ve, helper_vce, helper_ve, q1_vce, ic1, q2_vce, ic2])
+    columns = np.column_stack([time, qref_vce, qref_ve, helper_vce, helper_ve, helper_vbe, q1_vce, ic1, q2_vce, ic2])
     np.savetxt(folder / "wake_vce.dat", columns, comments="",
-               header="time qref_vce qref_ve helper_vce helper_ve q1_vce ic1 q2_vce ic2")
+               header="time qref_vce qref_ve helper_vce helper_ve helper_vbe q1_vce ic1 q2_vce ic2")
     if with_release:
         ready = np.where(time >= ready_at, 1.2, 0.0) if ready_at else np.zeros_like(time)
         np.savetxt(folder / "wake_release.dat", np.column_stack([time, ready, iref]),
@@ -319,11 +320,11 @@ def test_vce_while_conducting_rejects_garbled_input(vce, current):
 def test_fed_vce_reads_currents_through_the_emitter_resistors(tmp_path):
     # QH at 0.8 uA (0.344 mV on 430 ohm) does not conduct; a 215 ohm reading would say 1.6 uA.
     rows = [
-        "time qref_vce qref_ve helper_vce helper_ve",
-        "0 1.50 0.0 1.70 0.0",
-        "1 1.20 0.128e-3 1.60 0.344e-3",
-        "2 0.90 51.2e-3 0.95 21.5e-3",
-        "3 0.85 51.2e-3 0.90 21.5e-3",
+        "time qref_vce qref_ve helper_vce helper_ve helper_vbe",
+        "0 1.50 0.0 1.70 0.0 0.0",
+        "1 1.20 0.128e-3 1.60 0.344e-3 0.70",
+        "2 0.90 51.2e-3 0.95 21.5e-3 0.80",
+        "3 0.85 51.2e-3 0.90 21.5e-3 0.80",
     ]
     (tmp_path / "pd_vce.dat").write_text("\n".join(rows) + "\n")
     figures = post.pd(tmp_path)
@@ -332,6 +333,22 @@ def test_fed_vce_reads_currents_through_the_emitter_resistors(tmp_path):
     assert figures["helper_vce_on_v"] == pytest.approx(0.95)
     assert figures["helper_vce_on_ua"] == pytest.approx(50.0)
     assert figures["vce_fed_max_v"] == pytest.approx(0.95)
+
+
+def test_fed_vce_takes_charge_on_the_helper_emitter_while_qh_is_off_as_no_current(tmp_path):
+    # 2.5 uA through QH's emitter resistor (1.075 mV) at Vce 1.67 V with Vbe 1 mV is
+    # coupled charge; at 0.46 V (just above 0.45 V) the same reading counts.
+    rows = [
+        "time qref_vce qref_ve helper_vce helper_ve helper_vbe",
+        "0 1.50 0.0 1.67 1.075e-3 0.001",
+        "1 0.90 51.2e-3 0.95 21.5e-3 0.80",
+        "2 0.85 51.2e-3 0.90 21.5e-3 0.80",
+    ]
+    (tmp_path / "pd_vce.dat").write_text("\n".join(rows) + "\n")
+    assert post.pd(tmp_path)["helper_vce_on_v"] == pytest.approx(0.95)
+    rows[1] = "0 1.50 0.0 1.67 1.075e-3 0.46"
+    (tmp_path / "pd_vce.dat").write_text("\n".join(rows) + "\n")
+    assert post.pd(tmp_path)["helper_vce_on_v"] == pytest.approx(1.67)
 
 
 def test_pd_post_without_its_file_fails(tmp_path):

@@ -25,7 +25,7 @@ The ports of bw_lna are listed in the following table.
 | vdd | supply | 1.35 to 1.65 V | amplifier and bias supply |
 | vdd_logic | supply | 1.08 to 1.32 V | input side of the level shifters |
 | vss | ground | | single ground and substrate tie |
-| iref | input | 0.76 V at tt (sp bench, schematic) | 50 uA reference current, sourced into the pin |
+| iref | input | 0.77 V at tt (sp bench, extracted) | 50 uA reference current, sourced into the pin |
 | bias_en | input | vdd_logic | high turns the bias on |
 | precharge | input | vdd_logic | high drives the bias nodes from the replica driver and holds the bias loop |
 
@@ -35,65 +35,68 @@ The sequencer (rtl/bw_seq.sv) counts a 200 MHz clock. It raises bias_en and prec
 
 ### 2.1 Rows of the specification and of the project
 
-The figures in the following table come from `signoff run signoff/beam_wake.toml` on the schematic netlists, which no longer carry estimated wire loads (LVS refuses ideal elements). Each is the worst over the corners or samples named. The corners are tt (1.5 V, 27 C), ss_cold and ss_hot (ss, worst-case HBT, rppd and MIM, 1.35 V, -40 and 85 C), and ff_cold and ff_hot (ff, best case, 1.65 V). Mismatch rows take 20 fixed-seed samples. The column Netlist says which netlist gave the figure; the extracted figures beside them come from section 2.2.
+The figures in the following table come from `signoff run signoff/beam_wake.toml` on the extracted core: Magic's extraction of the layout of bw_core, capacitance only, with its parallel MOS fingers merged (`make pex`, section 2.2), around which bw_lna and the coil models sit as in every deck; the kit's buffers in the benches are their extracted layouts too. Each figure is the worst over the corners or samples named. The corners are tt (1.5 V, 27 C), ss_cold and ss_hot (ss, worst-case HBT, rppd and MIM, 1.35 V, -40 and 85 C), and ff_cold and ff_hot (ff, best case, 1.65 V). Mismatch rows take 20 fixed-seed samples. The column Netlist says which netlist gave the figure.
 
 | Figure | Limit | Worst | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| Gain at 28 GHz | 12 dB min | 17.3 dB | ss_hot | sp | schematic |
-| Gain, 26 to 30 GHz | 10 dB min | 16.3 dB | ss_hot | sp | schematic |
-| S11, 26 to 30 GHz | -8 dB max | -15.2 dB | ff_cold | sp | schematic |
-| mu, 0.1 to 60 GHz | 1 min | 1.109 | ff_hot | sp | schematic |
-| Vce of every npn13G2, enabled | 1.3 V max | 1.202 V | ff_cold | sp | schematic |
-| Enabled power | 16 mW max | 12.5 mW | tt | sp | schematic |
-| Noise figure, 26 to 30 GHz | 4.5 dB max | 3.34 dB | ss_hot | noise | schematic |
-| Wake, enable to both collector currents within 2 % | 100 ns max | 61.7 ns | ss_cold | wake | schematic |
-| Power-down supply current, reference off | 5 uA max | 0.082 uA | ff_hot | pd | schematic |
-| Tone gain after wake and ready, -40 dBm at 28 GHz | 12 dB min | 16.8 dB (19.2 dB at tt) | ss_hot | function | schematic |
-| Bias loop overshoot, 5 % iref step | 20 % max | 3.9 % | ss_cold | bias_loop | schematic |
-| Supply current, vdd up alone | 5 uA max | 0.073 uA | ff_hot | supply_order | schematic |
-| Gain at 28 GHz, mismatch | 12 dB min | 19.0 dB | tt | sp | schematic |
-| S11, mismatch | -8 dB max | -12.6 dB | tt | sp | schematic |
-| mu, mismatch | 1 min | 1.106 | tt | sp | schematic |
-| Vce, mismatch | 1.3 V max | 1.258 V | ff_cold | sp | schematic |
-| Enabled power, mismatch | 16 mW max | 13.4 mW | tt | sp | schematic |
-| Noise figure, mismatch | 4.5 dB max | 2.83 dB | tt | noise | schematic |
-| Wake, mismatch | 100 ns max | 65.7 ns | tt | wake | schematic |
+| Gain at 28 GHz | 12 dB min | 16.7 dB | ss_hot | sp | extracted |
+| Gain, 26 to 30 GHz | 10 dB min | 15.6 dB | ss_hot | sp | extracted |
+| S11, 26 to 30 GHz | -8 dB max | -14.9 dB | ff_cold | sp | extracted |
+| mu, 0.1 to 60 GHz | 1 min | 1.118 | ss_hot | sp | extracted |
+| Vce of every npn13G2, enabled | 1.3 V max | 1.202 V | ff_cold | sp | extracted |
+| Enabled power | 16 mW max | 12.5 mW | tt | sp | extracted |
+| Noise figure, 26 to 30 GHz | 4.5 dB max | 3.33 dB | ss_hot | noise | extracted |
+| Noise figure at tt, stretch goal | 3 dB max | 2.47 dB | tt | noise | extracted |
+| Wake, enable to both collector currents within 2 % | 100 ns max | 62.8 ns | ss_hot | wake | extracted |
+| Power-down supply current, reference off | 5 uA max | 0.067 uA | ff_hot | pd | extracted |
+| Power-down supply current at the crossings of vdd and vdd_logic | 5 uA max | 0.178 uA | ff_hot, 1.65 V with 1.08 V | pd | extracted |
+| Tone gain after wake and ready, -40 dBm at 28 GHz | 12 dB min | 16.1 dB (18.7 dB at tt) | ss_hot | function | extracted |
+| Bias loop overshoot, 5 % iref step | 20 % max | 3.96 % | ss_cold | bias_loop | extracted |
+| Supply current, vdd up alone | 5 uA max | 0.061 uA | ff_hot | supply_order | extracted |
+| Gain at 28 GHz, mismatch | 12 dB min | 18.3 dB | tt | sp | extracted |
+| S11, mismatch | -8 dB max | -13.6 dB | tt | sp | extracted |
+| mu, mismatch | 1 min | 1.118 | tt | sp | extracted |
+| Vce, mismatch | 1.3 V max | 1.250 V | ff_cold | sp | extracted |
+| Enabled power, mismatch | 16 mW max | 14.1 mW | tt | sp | extracted |
+| Noise figure, mismatch | 4.5 dB max | 2.57 dB | tt | noise | extracted |
+| Wake, mismatch | 100 ns max | 59.2 ns | tt | wake | extracted |
+| Wake, mismatch at ff_cold | 100 ns max | 61.0 ns | ff_cold | wake | extracted |
 | Sequencer bench, failed checks of 12275 | 0 | 0 | | seq_sim | |
 | Sequencer outputs unknown after reset | 0 | 0 | | seq_sim | |
-| Vce of Qref and QH while conducting over 1 uA, wake (R3-1) | 1.3 V max | 1.16 V | ff_hot | wake | schematic |
-| Same, power-down (R3-1) | 1.3 V max | 0.002 V | ff_hot | pd | schematic |
-| en and pre with vdd_logic at 0, ramps of 1 ns to 10 us, reference off and on (R3-2) | 0.1 V max | 70 nV | ff_hot | supply_order | schematic |
-| Supply current in the same runs (R3-2) | 5 uA max | 0.61 uA | ff_cold, 1 ns ramp, reference on | supply_order | schematic |
-| Bias error of ic1 and ic2 against 3.2 and 4.0 mA (R3-3) | 5 % max | 2.09 % | ff_hot | sp | schematic |
-| Phase margin of the helper loop (R3-4) | 45 deg min | 49.8 deg | ff_hot | loop_gain | schematic |
-| ready after both currents within 2 % (R3-6) | 0 ns min | 28.5 ns | ss_cold | wake | schematic |
-| Level shifter delay at the crossings of vdd and vdd_logic | 2 ns max | 1.09 ns | ss_hot, 1.35 V against 1.08 V | lshift | schematic |
+| Vce of Qref and QH while conducting over 1 uA, wake (R3-1) | 1.3 V max | 1.148 V | ff_hot | wake | extracted |
+| Same, power-down (R3-1); neither carries 1 uA, so the Vce at its largest current | 1.3 V max | 0.00003 V | ss_hot | pd | extracted |
+| en and pre with vdd_logic at 0, ramps of 1 ns to 10 us, reference off and on (R3-2) | 0.1 V max | 58 nV | ff_hot | supply_order | extracted |
+| Supply current in the same runs (R3-2) | 5 uA max | 0.61 uA | ff_cold, 1 ns ramp, reference on | supply_order | extracted |
+| Bias error of ic1 and ic2 against 3.2 and 4.0 mA (R3-3) | 5 % max | 2.11 % | ss_cold | sp | extracted |
+| Phase margin of the helper loop (R3-4) | 45 deg min | 53.1 deg | ff_hot | loop_gain | extracted |
+| ready after both currents within 2 % (R3-6) | 0 ns min | 27.3 ns | ss_hot | wake | extracted |
+| Level shifter delay at the crossings of vdd and vdd_logic | 2 ns max | 1.82 ns | ss_cold, 1.35 V with 1.08 V | lshift | extracted |
 
-The wake bench also prints the residual of vb1 and vb2 at the release of precharge (R3-5) and the largest departure of ic1 and ic2 in the window after it (R3-7). At the five corners the wake takes 55.6 to 61.7 ns, the residual is -1.89 to +0.77 mV, and the currents dip 7.6 to 12.3 % after release. In the 20 mismatch samples the residual spreads from -4.4 to +9.0 mV at tt (wake 55.6 to 65.7 ns) and from -1.5 to +8.6 mV at ff_cold (12 samples; in that sign-off run the other 8 were stopped from outside and gave no value, so the row wake_mismatch_ff_cold stood in error there). The enabled power is 12.5 mW at tt with the replica feed off after release. Each ngspice run of the list above is schematic; the figures at the crossings of the ranges are in doc/crossings.md.
+The wake bench also prints the residual of vb1 and vb2 at the release of precharge (R3-5) and the largest departure of ic1 and ic2 in the 30 ns after it (R3-7). At the five corners the wake takes 51.7 to 62.8 ns and the residual is -1.75 to +0.74 mV, within the aim of R3-5 (3 mV and 70 ns), and the currents dip 6.1 to 9.6 % after release. In the 20 mismatch samples the wake takes 52.9 to 59.2 ns at tt and 51.3 to 61.0 ns at ff_cold, within 70 ns, but the residual spreads from -11.4 to +5.9 mV at tt and from -8.0 to +6.6 mV at ff_cold, so the aim of 3 mV is missed in mismatch: precharge drives vb1 and vb2 to the replica's level, and the mismatch between the replica with its source and the stages with their loop sets how far that lies from the final bias (failure note 2.19); the loop then settles the rest within the wake row. The dips after release reach 15.0 % (ic1) and 16.8 % (ic2) in those samples. The enabled power is 12.5 mW at tt with the replica feed off after release. The figures at the crossings of the ranges, on the schematic, are in doc/crossings.md.
 
-The verdict is SIGNOFF OPEN. The rows of the noise model, the wake model and the sequencer's flow have no bench yet, and the rows still read the schematic rather than the extracted core; signoff/pending lists these items with their reasons.
+The verdict is SIGNOFF OPEN: every row with a bench is met on the extracted core, and the rows of the noise model, the wake model and the sequencer's flow have no bench yet; signoff/pending lists them with their reasons.
 
 ### 2.2 The drawn core
 
 ![Layout of bw_core](doc/bw_core_layout.png)
 
-bw_core is drawn by Magic Tcl scripts in layout/ (`make layout`): the two stages in a substrate ring at the bottom, the bias, switches and level shifters in a band above them, and the filter and bypass capacitors at the top. `signoff run signoff/bw_core.toml` gives zero DRC errors, an LVS match and the extracted netlist, with an area of 111733 um2 (bw_core.area_um2) and 2438.5 fF of wiring capacitance (bw_core.wiring_fF), and its planted layout fault (a via stack left out) is caught by LVS. Its one row, the largest Vce of every npn13G2 on the extracted core, is met at tt (1.004 V), ss_cold (0.824 V), ss_hot (0.808 V) and ff_hot (1.188 V), but ngspice finds no operating point at ff_cold, so the verdict is SIGNOFF OPEN with that row in signoff/pending (failure note 5.5).
+bw_core is drawn by Magic Tcl scripts in layout/ (`make layout`): the two stages in a substrate ring at the bottom, the bias, switches and level shifters in a band above them, and the filter and bypass capacitors at the top. `signoff run signoff/bw_core.toml` gives zero DRC errors, an LVS match and the extracted netlist, with an area of 111733 um2 (bw_core.area_um2) and 2438.5 fF of wiring capacitance (bw_core.wiring_fF); its planted layout fault (a via stack left out) is caught by LVS, and its one row, the largest Vce of every npn13G2 on the extracted core, reads 1.004 V at tt, 0.824 V at ss_cold, 0.808 V at ss_hot, 1.202 V at ff_cold and 1.188 V at ff_hot against 1.3 V. Its verdict is SIGNOFF PASS.
 
-A run of beam_wake's benches on the extracted core (the configuration with the layout, stopped after 40 min) met every sp and noise row at the five corners and the function row at all five, with gain at 28 GHz of 16.7 dB and NF of 3.33 dB at ss_hot. The wake bench gave 51.6 to 61.4 ns with residuals of -1.75 to +0.75 mV at tt, ss_cold, ff_cold and ff_hot, within the aim of 3 mV and 70 ns of R3-5. Its row of R3-1 read 1.67 V at ff_cold and ff_hot (1.52 V at tt) against 1.3 V, from 0.1 to 0.4 ns at the enable edge in which QH's emitter resistor carries up to 2.5 uA while QH's Vbe is under 1 mV: charge that the wiring capacitance couples into helper_e, which the bench takes for QH's current. Its operating point failed at ss_hot, and 7 of the 20 mismatch samples of the sp bench at ff_cold found no operating point. Those items keep beam_wake on the schematic for now (signoff/pending, bw_core-extracted).
+Both configurations simulate the same netlist, build/pex/bw_core.spice (`make pex`): `signoff extract` writes Magic's netlist of the layout, and layout/merge_fingers.py merges the MOS fingers that share their four nets, model, w and l into one instance with m fingers (763 instances into 123), as LVS does before it compares; every extracted capacitor and every other device stays as Magic wrote it. The cell's extracted key points both configurations at it, and signoff's LVS and pex checks still run on the layout. On Magic's netlist finger by finger, ngspice found no operating point in 7 of the 20 mismatch samples of the sp bench at ff_cold nor in bw_core's nominal run there, and a wake run took 8 min; on the merged netlist every run converges and a wake run takes 78 s of CPU at tt (failure note 5.5, runs/op_ff_cold_mismatch.md). The merged netlist draws the kit's 3 nm spread of w and l once for each merged instance, where the schematic draws it for each of its instances, so that part of the mismatch is larger here than on the schematic.
 
-The probes of the benches read nets of bw_core that keep their names after extraction (xlna.vb1, xlna.c1, xlna.xcore.qref_c, helper_c, replica and the like), so one deck serves both netlists. The sp bench at tt, `signoff sim signoff/beam_wake.toml sp --corner tt --samples 0` with `--schematic` and on the extracted core, gives:
+The probes of the benches read nets of bw_core that keep their names after extraction (xlna.vb1, xlna.c1, xlna.xcore.qref_c, helper_c, replica and the like), so one deck serves both netlists; QH's current is read from its emitter resistor only where its Vbe, v(qref_c) - v(helper_e), is 0.45 V or more, since on the extracted core the wiring couples charge into that resistor at the enable edge while QH is off (failure note 5.6). The sp bench at tt, `signoff sim signoff/beam_wake.toml sp --corner tt --samples 0` with `--schematic` and on the extracted core, gives:
 
 | Figure | Schematic | Extracted |
 |---|---|---|
 | ic1, ic2 (mA) | 3.213, 4.007 | 3.211, 4.003 |
 | Vce of Q1, Q2, Qref, QH (V) | 1.003, 1.004, 0.747, 0.736 | 1.003, 1.004, 0.747, 0.736 |
-| replica (V) | 0.432 | 0.430 |
+| replica (V) | 0.432 | 0.432 |
 | Power (mW) | 12.49 | 12.48 |
 | Gain at 28 GHz, 26 to 30 GHz (dB) | 19.56, 18.80 | 19.19, 18.03 |
-| S11, S22, 26 to 30 GHz (dB) | -16.9, -6.3 | -16.2, -8.9 |
+| S11, S22, 26 to 30 GHz (dB) | -16.9, -6.3 | -16.1, -8.9 |
 | mu (minimum, at GHz) | 1.112 at 17.7 | 1.121 at 15.8 |
 
-The DC figures agree within 0.1 %, since Magic extracts capacitance only; the replica node, held by leakage after release, moves by 2 mV. The RF figures move with the wiring capacitance on the RF nets: it loads c1, b2, c2 and rf_out and moves the interstage and output resonances down, which costs 0.4 dB of gain at 28 GHz and 0.8 dB over the band and brings S22 closer to the 50 ohm match.
+The DC figures agree within 0.1 %, since Magic extracts capacitance only. The RF figures move with the wiring capacitance on the RF nets: it loads c1, b2, c2 and rf_out and moves the interstage and output resonances down, which costs 0.4 dB of gain at 28 GHz and 0.8 dB over the band and brings S22 closer to the 50 ohm match.
 
 The interstage noise match and its impedances are recorded in doc/interstage.md, the design review in doc/design_review.rst, the design failures met on the way in doc/failures.md, and the attempts at the operating point of the extracted core in runs/op_ff_cold_mismatch.md.
 
@@ -103,6 +106,7 @@ The project needs the tools of the chip machine (ngspice, xschem, Icarus Verilog
 
     make sim     # every bench at the typical corner, with its figures
     make layout  # build/layout/bw_core.gds from the Magic scripts in layout/
+    make pex     # build/pex/bw_core.spice: Magic's extraction with its MOS fingers merged
     make test    # pytest, then signoff run on signoff/beam_wake.toml and signoff/bw_core.toml
     make crossings  # the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
 
@@ -110,17 +114,17 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 ## 4 Run time
 
-The CPU time of one run of each bench at tt, measured with `/usr/bin/time` on the decks of the sign-off run, is listed in the following table. Each ngspice run uses one thread.
+The CPU time of one run of each deck at tt on the extracted core, measured with `/usr/bin/time` on the decks of the sign-off run of section 2.1, is listed in the following table. Each ngspice run uses one thread. loop_gain, a command, and seq_sim were not timed.
 
 | Bench | CPU time | Runs in `signoff run` |
 |---|---|---|
-| sp | 2.4 s | 45 (5 corners, 20 samples at tt, 20 at ff_cold) |
-| noise | 1.3 s | 25 |
-| wake | 83 s | 45 (5 corners, 20 samples at tt, 20 at ff_cold) |
-| function | 89 s | 5 |
-| pd | 5.3 s | 5 |
-| supply_order | 5.1 s | 5 |
-| bias_loop | 30 s | 5 |
-| seq_sim | about 1 s | 1 |
+| sp | 1.3 s | 45 (5 corners, 20 samples at tt, 20 at ff_cold) |
+| noise | 0.8 s | 25 |
+| wake | 78 s | 45 (5 corners, 20 samples at tt, 20 at ff_cold) |
+| function | 44 s | 5 |
+| pd | 3.5 s | 5 |
+| supply_order | 4.6 s | 45 (ramps and reference at 5 corners) |
+| bias_loop | 24 s | 5 |
+| lshift | 16 s | 20 (supply crossings at 5 corners) |
 
-That is about 77 CPU minutes on the schematic. On 8 cores the spec check of beam_wake took 899 s in the run of section 2.1, and that of bw_core 742 s, most of it in the operating point that fails at ff_cold. On the extracted core one wake run took 8 min at tt.
+That is about 74 CPU minutes. On 8 cores the spec check of beam_wake took 574 s in the run of section 2.1, and the whole `signoff run` 9.9 min; `signoff run signoff/bw_core.toml` took 21 s.

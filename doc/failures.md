@@ -202,9 +202,15 @@ The leaf schematics carried cparasitic wire loads, which are ideal elements that
 
 ### 5.5 Operating point of the extracted core in mismatch at ff_cold
 
-With the extracted core, the operating point of the sp bench failed in 7 of the 20 mismatch samples at ff_cold: dynamic gmin, true gmin and source stepping and the transient operating point all failed, and every node was NaN. The nominal runs of beam_wake's decks converge at the five corners, the samples at tt, ss_cold and ss_hot converge, and the schematic converges in all 20 samples at ff_cold. Each failing run prints ngspice's "temperature limiting function received NaN", which passing runs print as well; it comes from the self-heating of the npn13G2. Switching self-heating off on every npn13G2 made every sample converge, which places the cause in the thermal nodes, but it changes the model and is no fix. Nodesets on the thermal nodes of Qref and QH, options of the solver (gmin, abstol, vntol, reltol, KLU, rshunt left out) and a trickle current into the replica each moved which samples converged without making all of them converge. The attempts and their samples are recorded in runs/op_ff_cold_mismatch.md. In signoff/bw_core.toml, whose decks also take the extracted buffers of the kit, the nominal run at ff_cold fails the same way. A DC sweep of temperature from 27 to -40 C on that deck converges at every step, to vb1 of 0.930 V and c1 of 1.251 V at -40 C, so the operating point exists and is reached by continuation from 27 C; the op and sp analyses start from ngspice's junction guesses and do not reach it. The core's own row at ff_cold and beam_wake's rows on the extracted core stand in signoff/pending.
+With Magic's extraction of the core, the operating point of the sp bench failed in 7 of the 20 mismatch samples at ff_cold: dynamic gmin, true gmin and source stepping and the transient operating point all failed, and every node was NaN. The schematic converges in all 20. In signoff/bw_core.toml the nominal run at ff_cold failed the same way, and one wake run took 8 min against 83 s on the schematic. Self-heating off on every npn13G2, nodesets on the thermal nodes, options of the solver and a trickle current into the replica each moved which samples converged without making all of them converge (runs/op_ff_cold_mismatch.md, attempts 1 to 23).
+
+Cause: Magic writes each finger of a multi-finger MOS as an instance of its own, 763 MOS instances where the schematic has 105 with ng fingers. The circuit is the same, but ngspice's Newton iterations from its junction guesses wander on it: the R3 CMC resistors report voltages beyond their vmax during the steps, and the iterations end with every node at NaN. The schematic itself needs dynamic gmin stepping at ff_cold (sp bench, op only, 0.9 s) and gets through; the finger-by-finger netlist does not.
+
+Fix: make pex merges the fingers that share their four nets, model, w and l into one instance with m = N (layout/merge_fingers.py, 763 to 123 instances), as LVS does before it compares, and both configurations sign off on that netlist through the cell's extracted key. Every extracted capacitor and every other device is kept as Magic wrote it, and the junction areas and perimeters keep their totals. The kit's mismatch model scales the threshold and mobility spread of an instance with 1/sqrt(m w l), so a merged instance has the spread of its fingers' sum. Its width and length spread of 3 nm is not scaled: it is drawn once for a merged instance, where Magic's netlist draws it for each finger and the schematic for each instance (the replica source MPS1 to MPS10 is ten instances there, failure note 2.19, and one here). That part of the mismatch is therefore larger on the merged netlist than on the schematic, which errs against the mismatch rows, not for them. On the merged netlist the five failing samples that were cut for the attempts and the nominal bw_core run converge (attempt 24), and in the sign-off runs of both configurations every run converges, all 20 samples at ff_cold included; the sp bench at ff_cold takes 10 s of wall time (signoff sim of bw_core) and a wake run at tt 78 s of CPU, against 83 s on the schematic.
 
 
 ### 5.6 Charge in QH's emitter resistor read as QH's current
 
-The wake and pd benches take QH's current as v(helper_e) over its 430 ohm emitter resistor. On the extracted core (wake bench, a sign-off run of beam_wake with the layout, stopped) that reading passes 1 uA for 0.1 to 0.4 ns at the enable edge, up to 2.5 uA, while helper_c stands at 1.52 to 1.67 V and QH's Vbe is under 1 mV, so QH is off: the wiring capacitance couples the edge into helper_e. The row vce_fed_wake then reads 1.67 V at ff_cold and ff_hot. The schematic shows no such spike: between 37 and 39 ns the same reading stays within -0.05 and +0.02 uA (ff_cold). The fix, not made yet, is a reading of QH's own current that serves both netlists; until then the row judges the schematic only, and the case stands in signoff/pending.
+The wake and pd benches take QH's current as v(helper_e) over its 430 ohm emitter resistor. On the extracted core (wake bench, a sign-off run of beam_wake with the layout, stopped) that reading passed 1 uA for 0.1 to 0.4 ns at the enable edge, up to 2.5 uA, while helper_c stood at 1.52 to 1.67 V and QH's Vbe was under 1 mV, so QH was off: the wiring capacitance couples the edge into helper_e. The row vce_fed_wake then read 1.67 V at ff_cold and ff_hot. The schematic shows no such spike: between 37 and 39 ns the same reading stays within -0.05 and +0.02 uA (ff_cold).
+
+Fix: the benches also write QH's Vbe, v(qref_c) - v(helper_e), nets of both netlists, and model/post.py counts the reading as QH's current only where that Vbe is 0.45 V or more. A one-emitter npn13G2 needs 0.574 V for 1 uA at 85 C with the hbt bcs models, the lowest of the corners, and carries 20 nA at 0.45 V (bench/design/npn_vbe_on.sp), so no instant in which QH carries 1 uA is left out. On the extracted core the row then reads 0.90 to 1.15 V at the five corners (wake bench, signoff sim, nominal), against 1.16 V at ff_hot on the schematic before.

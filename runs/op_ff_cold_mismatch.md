@@ -46,8 +46,8 @@ its thermal limiter and prints it once per process.
 
 The pattern of 2 to 16 follows no change in the circuit: which samples
 converge moves with the size of a nodeset (12 against 14) and with the order
-of lines. No attempt converged in all samples, so the sp rows in mismatch at
-ff_cold stand in signoff/pending with the samples that converged.
+of lines. No attempt from 1 to 23 converged in all samples; attempt 24
+below does.
 
 Runs also made with the logic supply at 1.2 V in place of 1.32 V (a deck
 that dropped the sign-off tool's closing parameters), not counted above:
@@ -65,6 +65,22 @@ whose decks also take the kit's buffers as extracted by Magic (sign-off run,
 |---|---|---|
 | 22 | op | fails |
 | 23 | dc temp 27 -40 -1 | converges at every step; at -40 C vb1 0.930 V, c1 1.251 V, qref_c 0.855 V |
+
+## Attempt 24: the fingers merged
+
+Magic writes every finger of a MOS as an instance of its own (763 MOS
+instances in bw_core against the schematic's 105 with ng fingers). With the
+fingers that share their four nets, model, w and l merged into one instance
+with m = N (layout/merge_fingers.py; 123 instances, every capacitor kept),
+the cut decks of samples 1, 2, 3, 16 and 20 and the nominal bw_core deck at
+ff_cold all converge, after dynamic gmin stepping, in under 2 s together
+(each failing deck took 3.6 min before giving up). Diagnostic runs before
+it, not counted as fixes: 1 Mohm from each of the five nets that only
+leakage holds in the enabled state (source_d, clamp_e, feed_gate, bulk_mid,
+replica) to vss converged the bw_core deck but none of the five samples.
+
+This is the fix: both configurations now sign off on the merged netlist
+(make pex).
 Runs of the sweep with 0.5 K steps followed by op, or by sp and op, printed a
 second gmin stepping that failed; whether it failed within the sweep or in
 the analysis after it was not separated.
