@@ -29,7 +29,7 @@ The ports of bw_lna are listed in the following table.
 | bias_en | input | vdd_logic | high turns the bias on |
 | precharge | input | vdd_logic | high drives the bias nodes from the replica driver and holds the bias loop |
 
-The sequencer (rtl/bw_seq.sv) counts a 200 MHz clock. It raises bias_en and precharge together once enable has passed its two-stage synchroniser, about 15 ns after enable rises (seq_cosim design deck, tt). It releases precharge after 6 cycles and asserts ready 9 cycles later. In the co-simulated benches precharge is released 45.2 ns and ready rises 90.1 ns after enable (wake and function benches, tt, schematic), 28.5 to 34.5 ns after both collector currents are within 2 % (wake bench, five corners, schematic). Enable low or rst_n low turns every output off at once, without the clock.
+The sequencer (rtl/bw_seq.sv) counts a 200 MHz clock. It raises bias_en and precharge together once enable has passed its two-stage synchroniser, about 15 ns after enable rises (seq_cosim design deck, tt). It releases precharge after 6 cycles and asserts ready 9 cycles later. In the co-simulated benches precharge is released 45.2 ns and ready rises 90.1 ns after enable (wake bench, tt, extracted), 27.3 to 38.5 ns after both collector currents are within 2 % (wake bench, five corners, extracted). Enable low or rst_n low turns every output off at once, without the clock.
 
 ## 2 Results
 
