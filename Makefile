@@ -17,7 +17,7 @@ BENCHES    := sp noise wake pd supply_order function bias_loop loop_gain seq_sim
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlists spiceinit layout pex plot sim crossings test design clean
+.PHONY: all netlists spiceinit layout pex plot plots sim crossings test design clean
 
 all: netlists layout pex spiceinit build/seq/bw_seq.vvp
 
@@ -126,6 +126,22 @@ build/crossings/%.log: all
 	corner=$${spot%%+*}; supply=$$(echo "$$spot" | sed -n 's/^[^+]*+//p'); \
 	$(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 $${supply:+--at vdd=$$supply} \
 	    --out build/crossings/run.$* > $@.part 2>&1 \
+	    || { tail -20 $@.part; exit 1; }; mv $@.part $@
+
+# ---------------------------------------------------------------- datasheet plots
+# sp and noise at every corner and wake at ss_hot, its slowest corner, each run
+# in its own folder under build/plots, drawn into doc/*.png by the script.
+PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+PLOT_RUNS    := $(foreach bench,sp noise,$(foreach corner,$(PLOT_CORNERS),build/plots/$(bench)@$(corner).log)) \
+                build/plots/wake@ss_hot.log
+
+plots: $(PLOT_RUNS)
+	$(PYTHON) doc/plot_datasheet.py build/plots doc
+
+build/plots/%.log: all
+	mkdir -p build/plots
+	bench=$$(echo '$*' | cut -d@ -f1); corner=$$(echo '$*' | cut -d@ -f2); \
+	$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out build/plots/$* > $@.part 2>&1 \
 	    || { tail -20 $@.part; exit 1; }; mv $@.part $@
 
 test: all

@@ -19,6 +19,8 @@ CENTRE = 28e9
 SOURCE_OHM = 50.0
 TONE_DBM = -40.0
 RELEASE_WINDOW = 30e-9
+SETTLE_BAND = 0.02
+FINAL_WINDOW = 20e-9
 
 # Emitter resistors of Qref and QH in bw_bias, which turn the emitter voltage
 # into the emitter current. Conduction starts at 1 uA.
@@ -34,9 +36,17 @@ ON_AMPERE = 1e-6
 HELPER_VBE_ON_V = 0.45
 
 
-def sp(folder):
+def logic_midpoint():
+    return float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2")) / 2
+
+
+def sp_parameters(folder):
     data = measure.read_table(folder / "sp.dat", ["frequency", "S_1_1", "S_2_1", "S_1_2", "S_2_2"])
-    frequency = data["frequency"].real
+    return data["frequency"].real, data
+
+
+def sp(folder):
+    frequency, data = sp_parameters(folder)
     gain = measure.db20(data["S_2_1"])
     s11 = measure.db20(data["S_1_1"])
     mu = measure.mu_factor(data["S_1_1"], data["S_2_1"], data["S_1_2"], data["S_2_2"])
@@ -50,27 +60,33 @@ def sp(folder):
     }
 
 
-def noise(folder):
+def noise_figure(folder):
     data = measure.read_table(folder / "noise.dat", ["frequency", "inoise_spectrum"])
-    frequency = data["frequency"].real
     # ngspice gives noise spectra in V/sqrt(Hz).
-    figure = measure.noise_figure_db(data["inoise_spectrum"].real ** 2, SOURCE_OHM)
+    return data["frequency"].real, measure.noise_figure_db(data["inoise_spectrum"].real ** 2, SOURCE_OHM)
+
+
+def noise(folder):
+    frequency, figure = noise_figure(folder)
     return {
         "nf_band_db": measure.band_worst(frequency, figure, *BAND, "max")[0],
         "nf_28g_db": measure.at_frequency(frequency, figure, CENTRE),
     }
 
 
+def wake_waveforms(folder):
+    return measure.read_table(folder / "wake.dat", ["time", "enable", "ic1", "ic2", "vb1", "vb2", "precharge"])
+
+
 def wake(folder):
-    data = measure.read_table(folder / "wake.dat", ["time", "enable", "ic1", "ic2", "vb1", "vb2", "precharge"])
+    data = wake_waveforms(folder)
     time = data["time"].real
-    logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
-    enabled = measure.crossing_time(time, data["enable"].real, logic / 2)
-    released = measure.crossing_time(time, data["precharge"].real, logic / 2, rising=False, after=enabled)
-    settle = [measure.settle_time(time, data[name].real, enabled, 0.02, 20e-9) for name in ("ic1", "ic2")]
+    enabled = measure.crossing_time(time, data["enable"].real, logic_midpoint())
+    released = measure.crossing_time(time, data["precharge"].real, logic_midpoint(), rising=False, after=enabled)
+    settle = [measure.settle_time(time, data[name].real, enabled, SETTLE_BAND, FINAL_WINDOW) for name in ("ic1", "ic2")]
     # Residuals are signed, since a node left high can only discharge through
     # the bleed and base currents, while one left low is driven by the loop.
-    tail = time >= time[-1] - 20e-9
+    tail = time >= time[-1] - FINAL_WINDOW
     residual = {name: np.interp(released, time, data[name].real) - np.mean(data[name].real[tail]) for name in ("vb1", "vb2")}
     figures = {
         "settle_ic1_ns": settle[0] * 1e9,
@@ -84,17 +100,17 @@ def wake(folder):
 
     # Currents and reference after release
     for name in ("ic1", "ic2"):
-        final = measure.tail_mean(time, data[name].real, 20e-9)
+        final = measure.tail_mean(time, data[name].real, FINAL_WINDOW)
         departure = measure.largest_departure(time, data[name].real, released, released + RELEASE_WINDOW, final)
         figures[f"{name}_release_pct"] = departure / final * 100
     release_data = measure.read_table(folder / "wake_release.dat", ["time", "ready", "iref"])
     release_time = release_data["time"].real
     iref = release_data["iref"].real
-    final = measure.tail_mean(release_time, iref, 20e-9)
+    final = measure.tail_mean(release_time, iref, FINAL_WINDOW)
     figures["iref_release_mv"] = measure.largest_departure(release_time, iref, released, released + RELEASE_WINDOW, final) * 1e3
 
     # Ready against settling
-    ready = measure.crossing_time(release_time, release_data["ready"].real, logic / 2, after=enabled)
+    ready = measure.crossing_time(release_time, release_data["ready"].real, logic_midpoint(), after=enabled)
     figures["ready_ns"] = (ready - enabled) * 1e9
     figures["ready_margin_ns"] = figures["ready_ns"] - figures["settle_ns"]
     return figures
@@ -134,9 +150,8 @@ def pd(folder):
 def function(folder):
     data = measure.read_table(folder / "function.dat", ["time", "enable", "ready", "rf_out"])
     time = data["time"].real
-    logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
-    enabled = measure.crossing_time(time, data["enable"].real, logic / 2)
-    ready = measure.crossing_time(time, data["ready"].real, logic / 2, after=enabled)
+    enabled = measure.crossing_time(time, data["enable"].real, logic_midpoint())
+    ready = measure.crossing_time(time, data["ready"].real, logic_midpoint(), after=enabled)
     start = max(ready, time[-1] - 2e-9)
     output = measure.tone_amplitude(time, data["rf_out"].real, CENTRE, start, time[-1])
     # Transducer gain: the available source voltage of a matched 50 ohm source is half its EMF.
