@@ -155,11 +155,12 @@ def passive_noise_factor(loss, kelvin):
 
 # ---------------------------------------------------------------- waveforms
 
-def settle_time(time, value, start, band, final_window):
+def settle_time(time, value, start, band, final_window, relative=True):
     """Time from start until value last leaves a band around its final value.
 
     The final value is the mean over the last final_window seconds, band a fraction of
-    it. Returns 0 when the value never leaves the band after start.
+    it, or with relative=False a width in the value's own unit (for a gain in dB).
+    Returns 0 when the value never leaves the band after start.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -169,16 +170,17 @@ def settle_time(time, value, start, band, final_window):
         raise DataError("the start or the final window lies outside the run")
     tail = time >= time[-1] - final_window
     final = _time_mean(time[tail], value[tail])
-    if final == 0:
+    if relative and final == 0:
         raise DataError("the final value is zero, so a relative band has no meaning")
-    outside = (np.abs(value - final) > band * abs(final)) & (time >= start)
+    width = band * abs(final) if relative else band
+    outside = (np.abs(value - final) > width) & (time >= start)
     if not outside.any():
         return 0.0
     last = np.flatnonzero(outside)[-1]
     if last + 1 >= len(time):
         raise DataError("the value is still outside the band at the end of the run")
     # Crossing back into the band, between the last point outside and the next.
-    edge = final + math.copysign(band * abs(final), value[last] - final)
+    edge = final + math.copysign(width, value[last] - final)
     t0, t1, v0, v1 = time[last], time[last + 1], value[last], value[last + 1]
     crossing = t0 + (edge - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
     return float(crossing - start)
