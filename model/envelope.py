@@ -21,14 +21,27 @@ from model import amplifier, cascade, measure, post, stages
 
 ROOT = Path(__file__).resolve().parent.parent
 WAKE_DECK = ROOT / "bench" / "wake.sp"
+SEQUENCER = "build/seq/bw_seq.vvp"
 CENTRE = 28e9
 GAIN_BAND_DB = 1.0
 
 # Reference scales of the grid. The gain is flat near the operating point
-# and falls fast below half of it. The currents of a wake must stay under the
-# grid's top (they overshoot by about 10 %), and below its bottom the gain is
-# taken as that of the bottom, which must lie outside the band.
-SCALES = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35, 1.5]
+# and falls fast below half of it. Above the operating point the grid reaches
+# 10 % past the largest current of the wake (about 10 % above final in a
+# sound wake), and below its bottom the gain is taken as that of the bottom,
+# which must lie outside the band.
+LOW_SCALES = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+HIGH_POINTS = 4
+HEADROOM = 1.1
+
+
+def grid_scales(peak_ratio):
+    """Reference scales from the bottom up to HEADROOM times the wake's peak, relative to scale 1."""
+    if not np.isfinite(peak_ratio) or peak_ratio <= 0:
+        raise measure.DataError("the wake's peak current is not a positive number")
+    top = max(1.2, HEADROOM * peak_ratio)
+    return LOW_SCALES + list(np.linspace(1.0, top, HIGH_POINTS + 1)[1:])
+
 
 # Netlists that the sign-off tool supplies in place of the deck's own.
 SUPPLIED = {"sg13g2_stdcell.spice"}
@@ -143,6 +156,8 @@ def localise(deck, folder, header, netlist):
     title, body = lines[0], lines[1:]
     # ngspice lowers the case of d_cosim's path, so the project is reached
     # through a link of a lower-case name in the run folder.
+    if not (ROOT / SEQUENCER).is_file():
+        raise measure.DataError(f"{SEQUENCER} is not built (make all)")
     link = Path(folder) / "$root"
     if link.is_symlink() or link.exists():
         link.unlink()
@@ -155,7 +170,16 @@ def localise(deck, folder, header, netlist):
 def main():
     try:
         folder, header, netlist, _ = amplifier.environment()
-        blocks = stages.characterise(folder, header, netlist, SCALES, noise_at=())
+        stages.run_deck(folder, "wake", localise(WAKE_DECK, folder, header, netlist))
+        wake = post.wake_waveforms(folder)
+        time = wake["time"].real
+        enabled = measure.crossing_time(time, wake["enable"].real, post.logic_midpoint())
+        released = measure.crossing_time(time, wake["precharge"].real, post.logic_midpoint(), rising=False, after=enabled)
+
+        stages.run_deck(folder, "operating_nominal", stages.operating_deck(header, netlist, 1.0, 0))
+        nominal = stages.read_operating_points(folder, [1.0])[0]
+        peak = max(wake["ic1"].real.max() / nominal.ic1, wake["ic2"].real.max() / nominal.ic2)
+        blocks = stages.characterise(folder, header, netlist, grid_scales(peak), noise_at=())
         grids = []
         for table, name in ((blocks.stage1, "ic1"), (blocks.stage2, "ic2")):
             currents = [getattr(point, name) for point in blocks.points]
@@ -163,11 +187,6 @@ def main():
         interstage = s_at(blocks.interstage, CENTRE)
         floor = grid_floor(grids, interstage)
 
-        stages.run_deck(folder, "wake", localise(WAKE_DECK, folder, header, netlist))
-        wake = post.wake_waveforms(folder)
-        time = wake["time"].real
-        enabled = measure.crossing_time(time, wake["enable"].real, post.logic_midpoint())
-        released = measure.crossing_time(time, wake["precharge"].real, post.logic_midpoint(), rising=False, after=enabled)
         gain = gain_against_time(grids[0], grids[1], interstage, wake["ic1"].real, wake["ic2"].real)
         settle, final = gain_settle(time, gain, enabled, post.FINAL_WINDOW, floor)
         np.savetxt(folder / "gain.dat", np.column_stack([time, gain]), header="time gain_db", comments="")

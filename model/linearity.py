@@ -49,7 +49,7 @@ def deck(header, netlist, frequency):
     step = 2 * SWEEP_AMPERE / SWEEP_STEPS
     lines = ["beam-wake model: stage nonlinearity and transfers", stages.includes(header, netlist),
              "* The fit's third derivative needs the sweep far tighter than the sign-off's tolerances.",
-             ".option reltol=1e-7 vntol=1e-11 abstol=1e-15",
+             ".option reltol=1e-6 vntol=1e-10 abstol=1e-15",
              stages.BIAS.format(reference=stages.REFERENCE_AMPERE), stages.T2,
              "* ---------------------------------------------------------------- source, load and injections",
              ".param source_ac=1 inject1_ac=0 inject2_ac=0",

@@ -18,7 +18,7 @@ amplifier once vc1 is grounded at RF by its decoupling capacitor.
 
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -90,59 +90,86 @@ OPERATING_VECTORS = {
 }
 
 
-def operating_deck(header, netlist, scales):
-    """The whole amplifier's operating point at each reference scale, one file per point."""
-    lines = [f"beam-wake model: amplifier operating point", includes(header, netlist),
-             BIAS.format(reference=REFERENCE_AMPERE), T2,
-             "rsrc  rf_in  0 50", "rload rf_out 0 50", "", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, scale in enumerate(scales):
-        lines += [f"alterparam iref_set={REFERENCE_AMPERE * scale:.6g}", "reset", "op"]
-        lines += [f"let {name} = {expression}" for name, expression in OPERATING_VECTORS.items()]
-        lines.append(f"wrdata op_{index}.dat {' '.join(OPERATING_VECTORS)}")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+def operating_deck(header, netlist, scale, index):
+    """The whole amplifier's operating point at one reference scale."""
+    # Vectors take a prefix, since v(vc1) would read a vector named vc1 before the node.
+    return "\n".join([
+        "beam-wake model: amplifier operating point", includes(header, netlist),
+        BIAS.format(reference=REFERENCE_AMPERE * scale), T2,
+        "rsrc  rf_in  0 50", "rload rf_out 0 50", "", ".control", "set wr_singlescale", "set wr_vecnames", "op",
+        *[f"let op_{name} = {expression}" for name, expression in OPERATING_VECTORS.items()],
+        f"wrdata op_{index}.dat {' '.join('op_' + name for name in OPERATING_VECTORS)}",
+        f"print all > nodes_{index}.txt", ".endc", ".end", ""])
 
 
-def _port(name, node, number, dc_param):
-    return f"{name} {node} 0 dc {{{dc_param}}} ac {1 if number == 1 else 0} portnum {number} z0 {PORT_OHM:g}"
+def nodesets(nodes, width=100):
+    """.nodeset lines that start a deck from the voltages of the amplifier's operating point."""
+    lines, line = [], ".nodeset"
+    for name, volt in nodes.items():
+        item = f" v({name})={volt:.9g}"
+        if len(line) + len(item) > width:
+            lines.append(line)
+            line = "+"
+        line += item
+    return lines + [line] if line != "+" else lines
 
 
-def stage_deck(header, netlist, stage, points, noise_at=()):
-    """S-parameters (and noise parameters at the points listed in noise_at) of one stage alone.
+def read_nodes(path):
+    """Node voltages of ngspice's `print all` of an operating point, branch currents and vectors left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.DataError(f"{path}: no such file")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*(\S+) = (\S+)\s*$", line)
+        if not match or "#" in match.group(1) or match.group(1).startswith("op_"):
+            continue
+        try:
+            volt = float(match.group(2))
+        except ValueError:
+            raise measure.DataError(f"{path}: {line.strip()!r} is not a voltage") from None
+        if not np.isfinite(volt):
+            raise measure.DataError(f"{path}: {match.group(1)} is not finite")
+        nodes[match.group(1)] = volt
+    if not nodes:
+        raise measure.DataError(f"{path}: no node voltages")
+    return nodes
 
-    points holds, for each point, the reference scale and the Thevenin voltages
-    of c1 and b2 (open-circuit voltage of a 50 ohm source that sets the
-    amplifier's operating voltage and current on that net).
+
+def _port(name, node, number, dc_volt):
+    return f"{name} {node} 0 dc {dc_volt:.9g} ac {1 if number == 1 else 0} portnum {number} z0 {PORT_OHM:g}"
+
+
+def stage_deck(header, netlist, stage, point, index, with_noise):
+    """S-parameters, and noise parameters if asked, of one stage alone at one operating point.
+
+    Each point runs in an ngspice of its own, from nodesets at the amplifier's
+    operating point: at ff_cold the extracted core found no operating point
+    from ngspice's own start in some of them.
     """
     if stage == 1:
-        ports = [_port("vport1", "rf_in", 1, "dc_in"), _port("vport2", "c1", 2, "dc_c1")]
-        feeds = ["vfeed_b2 feed_b2 0 dc {dc_b2}", f"rfeed_b2 feed_b2 b2 {PORT_OHM:g}", f"rload rf_out 0 {PORT_OHM:g}"]
+        ports = [_port("vport1", "rf_in", 1, 0.0), _port("vport2", "c1", 2, point.thevenin_c1)]
+        feeds = [f"vfeed_b2 feed_b2 0 dc {point.thevenin_b2:.9g}", f"rfeed_b2 feed_b2 b2 {PORT_OHM:g}",
+                 f"rload rf_out 0 {PORT_OHM:g}"]
     elif stage == 2:
-        ports = [_port("vport1", "b2", 1, "dc_b2"), _port("vport2", "rf_out", 2, "dc_out")]
-        feeds = ["vfeed_c1 feed_c1 0 dc {dc_c1}", f"rfeed_c1 feed_c1 c1 {PORT_OHM:g}", f"rsrc rf_in 0 {PORT_OHM:g}"]
+        ports = [_port("vport1", "b2", 1, point.thevenin_b2), _port("vport2", "rf_out", 2, 0.0)]
+        feeds = [f"vfeed_c1 feed_c1 0 dc {point.thevenin_c1:.9g}", f"rfeed_c1 feed_c1 c1 {PORT_OHM:g}",
+                 f"rsrc rf_in 0 {PORT_OHM:g}"]
     else:
         raise ValueError(f"no stage {stage}")
-    lines = [f"beam-wake model: stage {stage} alone", includes(header, netlist),
-             BIAS.format(reference=REFERENCE_AMPERE),
-             "* ---------------------------------------------------------------- ports and feeds",
-             ".param dc_in=0 dc_out=0 dc_c1=0 dc_b2=0 sink_c1=0 sink_b2=0", *ports, *feeds,
-             "vsink_c1 sink_c1 0 dc {sink_c1}", f"rsink_c1 sink_c1 vc1 {PORT_OHM:g}",
-             "vsink_b2 sink_b2 0 dc {sink_b2}", f"rsink_b2 sink_b2 vb2 {PORT_OHM:g}",
-             "", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, point in enumerate(points):
-        lines += [f"alterparam iref_set={REFERENCE_AMPERE * point.scale:.6g}",
-                  f"alterparam dc_c1={point.thevenin_c1:.9g}",
-                  f"alterparam dc_b2={point.thevenin_b2:.9g}",
-                  f"alterparam sink_c1={point.sink_c1:.9g}",
-                  f"alterparam sink_b2={point.sink_b2:.9g}", "reset", "op",
-                  "let ve1 = v(e1)", "let ve2 = v(e2)",
-                  f"wrdata stage{stage}_op_{index}.dat ve1 ve2"]
-        if index in noise_at:
-            lines += [f"sp {SP_SWEEP} 1", f"wrdata stage{stage}_{index}.dat {' '.join(SP_VECTORS + NOISE_VECTORS)}"]
-        else:
-            lines += [f"sp {SP_SWEEP} 0", f"wrdata stage{stage}_{index}.dat {' '.join(SP_VECTORS)}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    vectors = SP_VECTORS + (NOISE_VECTORS if with_noise else [])
+    return "\n".join([
+        f"beam-wake model: stage {stage} alone", includes(header, netlist),
+        BIAS.format(reference=REFERENCE_AMPERE * point.scale),
+        "* ---------------------------------------------------------------- ports and feeds",
+        *ports, *feeds,
+        f"vsink_c1 sink_c1 0 dc {point.sink_c1:.9g}", f"rsink_c1 sink_c1 vc1 {PORT_OHM:g}",
+        f"vsink_b2 sink_b2 0 dc {point.sink_b2:.9g}", f"rsink_b2 sink_b2 vb2 {PORT_OHM:g}",
+        *nodesets(point.nodes),
+        "", ".control", "set wr_singlescale", "set wr_vecnames", "op",
+        "let op_ve1 = v(e1)", "let op_ve2 = v(e2)", f"wrdata stage{stage}_op_{index}.dat op_ve1 op_ve2",
+        f"sp {SP_SWEEP} {1 if with_noise else 0}", f"wrdata stage{stage}_{index}.dat {' '.join(vectors)}",
+        ".endc", ".end", ""])
 
 
 def interstage_deck(header):
@@ -166,8 +193,8 @@ def run_deck(folder, name, text):
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
-    failed = re.search(r"^(Error|.*simulation\(s\) aborted|.*could not be simulated|.*no convergence|.*timestep too small)",
-                       log, re.M | re.I)
+    failed = re.search(r"^(Error|.*simulation\(s\) aborted|.*could not be simulated|.*no convergence"
+                       r"|.*timestep too small|.*unable to open)", log, re.M | re.I)
     if run.returncode != 0 or failed:
         reason = failed.group(0).strip() if failed else f"exit {run.returncode}"
         raise RunError(f"ngspice failed on {name}.sp ({reason}); see {name}.log")
@@ -186,6 +213,7 @@ class OperatingPoint:
     supply_b2: float
     ve1: float
     ve2: float
+    nodes: dict = field(default_factory=dict)
 
     @property
     def thevenin_c1(self):
@@ -208,9 +236,9 @@ class OperatingPoint:
 def read_operating_points(folder, scales):
     points = []
     for index, scale in enumerate(scales):
-        data = measure.read_table(Path(folder) / f"op_{index}.dat", list(OPERATING_VECTORS))
-        values = {name: float(data[name].real[0]) for name in OPERATING_VECTORS}
-        points.append(OperatingPoint(scale=scale, **values))
+        data = measure.read_table(Path(folder) / f"op_{index}.dat", ["op_" + name for name in OPERATING_VECTORS])
+        values = {name: float(data["op_" + name].real[0]) for name in OPERATING_VECTORS}
+        points.append(OperatingPoint(scale=scale, nodes=read_nodes(Path(folder) / f"nodes_{index}.txt"), **values))
     return points
 
 
@@ -266,7 +294,7 @@ def amplifier_sp_deck(header, netlist):
 
 # The stages' emitter voltages, set by their emitter currents, must come back
 # within this fraction of the amplifier's when the amplifier is cut at T2.
-OPERATING_TOLERANCE = 0.005
+OPERATING_TOLERANCE = 0.001
 
 
 @dataclass
@@ -280,21 +308,23 @@ class Characterisation:
 def characterise(folder, header, netlist, scales, noise_at=(0,)):
     """Runs the amplifier's operating points, both stages alone at each point and T2."""
     folder = Path(folder)
-    run_deck(folder, "operating", operating_deck(header, netlist, scales))
+    for index, scale in enumerate(scales):
+        run_deck(folder, f"operating_{index}", operating_deck(header, netlist, scale, index))
     points = read_operating_points(folder, scales)
     tables = {}
     for stage in (1, 2):
-        run_deck(folder, f"stage{stage}", stage_deck(header, netlist, stage, points, noise_at))
+        tables[stage] = []
         for index, point in enumerate(points):
-            check = measure.read_table(folder / f"stage{stage}_op_{index}.dat", ["ve1", "ve2"])
+            with_noise = index in noise_at
+            run_deck(folder, f"stage{stage}_{index}", stage_deck(header, netlist, stage, point, index, with_noise))
+            check = measure.read_table(folder / f"stage{stage}_op_{index}.dat", ["op_ve1", "op_ve2"])
             for name in ("ve1", "ve2"):
-                alone, whole = float(check[name].real[0]), getattr(point, name)
+                alone, whole = float(check["op_" + name].real[0]), getattr(point, name)
                 if abs(alone - whole) > OPERATING_TOLERANCE * abs(whole):
                     raise measure.DataError(
                         f"stage {stage} alone at scale {point.scale:g}: {name} = {alone:.6g} V against "
                         f"{whole:.6g} V in the amplifier, so its bias is not the amplifier's")
-        tables[stage] = [read_two_port(folder / f"stage{stage}_{index}.dat", index in noise_at)
-                         for index in range(len(points))]
+            tables[stage].append(read_two_port(folder / f"stage{stage}_{index}.dat", with_noise))
     run_deck(folder, "interstage", interstage_deck(header))
     interstage = read_two_port(folder / "interstage.dat", True)
     return Characterisation(points, tables[1], tables[2], interstage)

@@ -252,3 +252,35 @@ def test_square_term_feedback_adds_to_the_cube():
 def test_sweep_that_falls_fails():
     with pytest.raises(measure.DataError):
         linearity.cubic_term(np.linspace(0.9, 0.8, 20), np.linspace(1e-3, 2e-3, 20))
+
+
+@pytest.mark.parametrize("peak, top", [(1.05, 1.2), (1.6, 1.76), (3.0, 3.3)])
+def test_grid_reaches_past_the_peak(peak, top):
+    scales = envelope.grid_scales(peak)
+    assert max(scales) == pytest.approx(top)
+    assert scales[0] == pytest.approx(0.1) and np.all(np.diff(scales) > 0)
+
+
+def test_grid_refuses_a_bad_peak():
+    with pytest.raises(measure.DataError):
+        envelope.grid_scales(float("nan"))
+
+
+def test_nodes_of_an_operating_point():
+    nodes = stages.read_nodes(CASES / "nodes_print.txt")
+    assert nodes == {"b1": pytest.approx(0.83319263583), "c1": pytest.approx(1.6087458711),
+                     "xcore.x33.dt": pytest.approx(0.125)}
+
+
+@pytest.mark.parametrize("name", ["nodes_garbled.txt", "no_such_nodes.txt"])
+def test_bad_node_file_fails(name):
+    with pytest.raises(measure.DataError):
+        stages.read_nodes(CASES / name)
+
+
+def test_nodesets_keep_every_node_and_wrap():
+    nodes = {f"xcore.n{index}": index / 10 for index in range(30)}
+    lines = stages.nodesets(nodes, width=60)
+    assert lines[0].startswith(".nodeset") and all(line.startswith("+") for line in lines[1:])
+    assert all(len(line) <= 60 for line in lines)
+    assert " ".join(lines).count("v(xcore.n") == 30 and "v(xcore.n29)=2.9" in lines[-1]

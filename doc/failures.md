@@ -214,3 +214,30 @@ Fix: make pex merges the fingers that share their four nets, model, w and l into
 The wake and pd benches take QH's current as v(helper_e) over its 430 ohm emitter resistor. On the extracted core (wake bench, a sign-off run of beam_wake with the layout, stopped) that reading passed 1 uA for 0.1 to 0.4 ns at the enable edge, up to 2.5 uA, while helper_c stood at 1.52 to 1.67 V and QH's Vbe was under 1 mV, so QH was off: the wiring capacitance couples the edge into helper_e. The row vce_fed_wake then read 1.67 V at ff_cold and ff_hot. The schematic shows no such spike: between 37 and 39 ns the same reading stays within -0.05 and +0.02 uA (ff_cold).
 
 Fix: the benches also write QH's Vbe, v(qref_c) - v(helper_e), nets of both netlists, and model/post.py counts the reading as QH's current only where that Vbe is 0.45 V or more. A one-emitter npn13G2 needs 0.574 V for 1 uA at 85 C with the hbt bcs models, the lowest of the corners, and carries 20 nA at 0.45 V (bench/design/npn_vbe_on.sp), so no instant in which QH carries 1 uA is left out. On the extracted core the row then reads 0.90 to 1.15 V at the five corners (wake bench, signoff sim, nominal), against 1.16 V at ff_hot on the schematic before.
+
+## 6 Model
+
+### 6.1 Stage 1 alone at 8 % less current
+
+The first stage decks fed c1 and b2 from 50 ohm Thevenin sources that restored T2's voltage and current there, and left vc1 and vb2 to the core. Stage 1 alone then drew 2.96 mA from its port against 3.21 mA through T2 in the amplifier (model decks, tt, extracted). Cause: the de-Q resistor RP1 lies in the core between c1 and vc1. With T2 gone, vc1 rose to 1.465 V and RP1 carried 0.26 mA into c1, which the port then did not supply. Fix: vc1 and vb2 also lose T2's currents to 50 ohm sinks, so every net that T2 joined keeps its voltage and current. Each stage deck now checks that both emitter voltages come back within 0.5 % of the amplifier's.
+
+### 6.2 Grid of currents beyond saturation
+
+The wake model first characterised the stages up to 2.5 times the reference. At ss_hot (1.35 V) Q1 saturates there, so stage 1 alone no longer reproduced the amplifier's operating point and the bench stopped (model_wake, ss_hot, extracted). Fix: the grid reaches 10 % past the wake's own peak current, which is about 1.1 times final in a sound wake.
+
+### 6.3 Third-order term lost in the solver's tolerance
+
+A polynomial fit of the collector current against the base-emitter voltage gave g3/g1 anywhere from -4 to +4 per V^2, depending on the order and the span of the fit (model bench, linearity deck, tt). Cause: the sign-off's reltol of 1e-4 leaves about 80 uV of noise on a 0.84 V junction, against a sweep of +-5 mV. Fix: the linearity deck sets reltol=1e-6 (1e-9 found no operating point, and 1e-7 took minutes at -40 C), and fits of order 4 and 5 over spans of 10, 20 and 30 uA of injected base current then agree within 0.5 % on g3 (-0.07 A/V^3 for both stages at tt, -1.78 and -2.21 A/V^3 at ss_cold). At the device terminals g3 is close to zero, since the emitter and base resistance nearly cancel the exponential's cubic term, so the model's IIP3 comes from the square term's products that the bias network feeds back to the junction.
+
+### 6.4 A missing .vvp in the model's wake deck
+
+In a copy of the project built with `make netlists pex` alone, the model's wake deck ran with no sequencer: ngspice printed "Unable to open input file" for d_cosim, held precharge undefined and finished, and the bench stopped later on a missing precharge edge. Fix: model_wake checks that build/seq/bw_seq.vvp exists before it writes the deck, and every model deck fails on that message.
+
+### 6.5 A vector read in place of a node
+
+The operating-point deck wrote `let vc1 = v(c1)` and then `let supply_c1 = v(vc1)`, which read the new vector vc1 and not the node vc1. The sinks of vc1 and vb2 were then set from the voltages of c1 and b2, 23 to 29 mV off, and the check on the emitter voltages, then at 0.5 %, still passed. Fix: the model's vectors carry the prefix op_, so that no vector shares a node's name, and the check is now 0.1 %.
+
+### 6.6 Operating point lost after alterparam and reset
+
+The stage decks first ran every point of the grid in one ngspice, with alterparam and reset between them. At ff_cold the operating point of stage 1 at the top of the grid failed there (gmin, source stepping and the transient operating point all failed, the thermal limit saw NaN), while the same point alone in a fresh ngspice converged in 1.8 s (model_wake, ff_cold, extracted). Fix: each operating point and each stage point runs in an ngspice of its own.
+
