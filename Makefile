@@ -17,7 +17,7 @@ BENCHES    := sp noise wake pd supply_order function bias_loop loop_gain seq_sim
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlists spiceinit layout pex plot sim crossings test design clean
+.PHONY: all netlists spiceinit layout pex plot sim crossings test design flow clean
 
 all: netlists layout pex spiceinit build/seq/bw_seq.vvp
 
@@ -80,6 +80,11 @@ doc/bw_core_layout.png: build/layout/bw_core.gds layout/plot.py
 build/seq/bw_seq.vvp: rtl/bw_seq.sv
 	mkdir -p build/seq
 	iverilog -g2012 -o $@ $<
+
+# The stock ORFS flow routes the sequencer into build/flow and times it at
+# the slow and fast corners.
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # ---------------------------------------------------------------- plain ngspice
 # Design decks under bench/design run with the kit's start-up file.

@@ -37,10 +37,17 @@ module bw_seq_tb;
 
   // ---------------------------------------------------------------- designs under test
   // A second copy with shorter counts shows that the parameters are honoured.
+  // With GATE_NETLIST defined, the main copy and the reset copies are the
+  // routed netlist (bw_seq_netlist), whose counts are fixed at the defaults,
+  // and the short copy stays RTL.
   logic [2:0] main_word;
   logic [2:0] short_word;
 
+`ifdef GATE_NETLIST
+  bw_seq_netlist main_dut (
+`else
   bw_seq #(.PRECHARGE_CYCLES(MAIN_PRECHARGE), .SETTLE_CYCLES(MAIN_SETTLE)) main_dut (
+`endif
     .clk       (clk),
     .rst_n     (rst_n),
     .enable    (enable),
@@ -149,7 +156,11 @@ module bw_seq_tb;
     assign reset_clk[copy]    = (CLOCK_MODE == 2 || reset_clocks_free) ? free_clk
                               : (CLOCK_MODE == 1);
 
+`ifdef GATE_NETLIST
+    bw_seq_netlist reset_dut (
+`else
     bw_seq reset_dut (
+`endif
       .clk       (reset_clk[copy]),
       .rst_n     (reset_rst_n),
       .enable    (reset_enable[copy]),
