@@ -17,7 +17,7 @@ BENCHES    := sp noise wake pd supply_order function bias_loop loop_gain seq_sim
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlists spiceinit layout pex plot plots sim crossings test design clean
+.PHONY: all netlists spiceinit layout pex plot plots sim crossings two_tone envelope test design clean
 
 all: netlists layout pex spiceinit build/seq/bw_seq.vvp
 
@@ -143,6 +143,30 @@ build/plots/%.log: all
 	bench=$$(echo '$*' | cut -d@ -f1); corner=$$(echo '$*' | cut -d@ -f2); \
 	$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out build/plots/$* > $@.part 2>&1 \
 	    || { tail -20 $@.part; exit 1; }; mv $@.part $@
+
+# ---------------------------------------------------------------- long runs
+# Transistor runs too long for CI, on the extracted core through
+# bench/long.toml. Each corner's log keeps its figures, or its failure, and
+# ends with the CPU and wall time of the run. Two corners can run at once
+# with make -j2.
+LONG_OUT     ?= build/long
+LONG_CORNERS ?= tt ss_hot
+
+two_tone: $(foreach corner,$(LONG_CORNERS),$(LONG_OUT)/two_tone@$(corner).log)
+
+envelope: $(foreach corner,$(LONG_CORNERS),$(LONG_OUT)/envelope@$(corner).log) doc/envelope_tt.png
+
+doc/envelope_tt.png: $(LONG_OUT)/envelope@tt.log model/tone_envelope_plot.py
+	$(PYTHON) -m model.tone_envelope_plot $(LONG_OUT)/run.envelope@tt/spec/envelope/tt $@
+
+$(LONG_OUT)/%.log: all
+	mkdir -p $(LONG_OUT)
+	bench=$$(echo '$*' | cut -d@ -f1); corner=$$(echo '$*' | cut -d@ -f2); status=0; \
+	/usr/bin/time -o $@.time -f 'cpu_s = %U\nwall_s = %e' \
+	    $(SIGNOFF) sim bench/long.toml $$bench --corner $$corner --samples 0 -j 1 \
+	    --out $(LONG_OUT)/run.$* > $@.part 2>&1 || status=$$?; \
+	cat $@.time >> $@.part; rm -f $@.time; \
+	if [ $$status -ne 0 ]; then tail -20 $@.part; exit 1; fi; mv $@.part $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,157 @@
+# ============================================================================
+# tone_envelope.py  tone gain against time through the wake
+# ============================================================================
+"""Usage: python3 -m model.tone_envelope [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. Figures are printed as "name = number".
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from model import measure, post
+
+WINDOW_PERIODS = 28
+WINDOW_STEP = 0.25e-9
+POINTS_PER_PERIOD = 32
+BAND_DB = 1.0
+FINAL_WINDOW = 10e-9
+
+
+# ---------------------------------------------------------------- demodulation
+
+def demodulate(time, value, frequency, periods=WINDOW_PERIODS, step=WINDOW_STEP):
+    """Tone amplitude over sliding windows of whole periods, at each window's centre.
+
+    Each window is fitted with a sine, a cosine, an offset and a slope. The slope
+    keeps the bias transients at the output, which pass the output coupling
+    capacitor during the wake, from leaking into the tone.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 4:
+        raise measure.DataError("a waveform needs one value at each of four or more time points")
+    if np.any(np.diff(time) <= 0):
+        raise measure.DataError("time points do not rise")
+    if not np.all(np.isfinite(value)):
+        raise measure.DataError("a value is not finite")
+    length = periods / frequency
+    if time[-1] - time[0] < length:
+        raise measure.DataError("the run is shorter than one window")
+
+    starts = np.arange(time[0], time[-1] - length * (1 - 1e-9), step)
+    count = periods * POINTS_PER_PERIOD
+    local = np.arange(count) * (length / count)
+    phase = 2 * math.pi * frequency * local
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(count), local / length - 0.5])
+    fit = np.linalg.pinv(basis)
+
+    samples = CubicSpline(time, value)(starts[:, None] + local[None, :])
+    coefficients = samples @ fit.T
+    return starts + length / 2, np.hypot(coefficients[:, 0], coefficients[:, 1])
+
+
+def gain_db(amplitude, source_dbm=post.TONE_DBM, ohm=post.SOURCE_OHM):
+    """Transducer gain into the load from a matched source of source_dbm available power."""
+    emf = math.sqrt(8 * ohm * 10 ** (source_dbm / 10) * 1e-3)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if np.any(amplitude <= 0):
+        raise measure.DataError("a window holds no tone at all")
+    return 20 * np.log10(2 * amplitude / emf)
+
+
+# ---------------------------------------------------------------- settling
+
+def band_times(time, gain, start, final_window=FINAL_WINDOW, band=BAND_DB):
+    """Final gain, settling time and first entry into a band of band dB around it.
+
+    The final gain is the mean over the last final_window seconds. The settling time
+    runs from start until the gain last enters the band, the first entry from start
+    until it first does. Crossings are interpolated between windows.
+    """
+    time = np.asarray(time, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if time.ndim != 1 or time.shape != gain.shape or len(time) < 3 or np.any(np.diff(time) <= 0):
+        raise measure.DataError("a gain trace needs rising times and one gain at each")
+    if not time[0] <= start < time[-1] - final_window:
+        raise measure.DataError("the start or the final window lies outside the run")
+    tail = time >= time[-1] - final_window
+    final = float(np.mean(gain[tail]))
+    inside = np.abs(gain - final) <= band
+    after = time >= start
+
+    def entry(index):
+        if index == 0 or inside[index - 1] or time[index - 1] < start:
+            return float(time[index] - start)
+        edge = final + math.copysign(band, gain[index - 1] - final)
+        t0, t1, g0, g1 = time[index - 1], time[index], gain[index - 1], gain[index]
+        return float(t0 + (edge - g0) * (t1 - t0) / (g1 - g0) - start)
+
+    outside = np.flatnonzero(after & ~inside)
+    if len(outside) == 0:
+        return final, 0.0, 0.0
+    if outside[-1] + 1 >= len(time):
+        raise measure.DataError("the gain is still outside the band at the end of the run")
+    settle = entry(outside[-1] + 1)
+    first = entry(np.flatnonzero(after & inside)[0])
+    return final, settle, first
+
+
+# ---------------------------------------------------------------- bench
+
+def gain_trace(folder):
+    """Times, gain in dB and the enable, release and ready times of an envelope run."""
+    data = measure.read_table(Path(folder) / "envelope.dat", ["time", "enable", "precharge", "ready", "rf_out"])
+    time = data["time"].real
+    logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
+    enabled = measure.crossing_time(time, data["enable"].real, logic / 2)
+    released = measure.crossing_time(time, data["precharge"].real, logic / 2, rising=False, after=enabled)
+    ready = measure.crossing_time(time, data["ready"].real, logic / 2, after=enabled)
+    centres, amplitude = demodulate(time, data["rf_out"].real, post.CENTRE)
+    events = {"enable": enabled, "release": released, "ready": ready}
+    return centres, gain_db(amplitude), events
+
+
+def figures(folder):
+    centres, gain, events = gain_trace(folder)
+    enabled = events["enable"]
+    final, settle, first = band_times(centres, gain, enabled)
+    before = centres < enabled - WINDOW_PERIODS / post.CENTRE / 2
+    if not before.any():
+        raise measure.DataError("no whole window lies before enable")
+    return {
+        "gain_final_db": final,
+        "gain_off_db": float(np.mean(gain[before])),
+        "tone_settle_ns": settle * 1e9,
+        "tone_first_ns": first * 1e9,
+        "release_ns": (events["release"] - enabled) * 1e9,
+        "ready_ns": (events["ready"] - enabled) * 1e9,
+        "ready_margin_ns": (events["ready"] - enabled - settle) * 1e9,
+    }
+
+
+def main(argv):
+    if len(argv) > 2:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print(f"error: no run folder {folder}", file=sys.stderr)
+        return 2
+    try:
+        values = figures(folder)
+    except measure.DataError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
