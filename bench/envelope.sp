@@ -7,7 +7,7 @@ beam-wake envelope bench: a 28 GHz tone through the whole wake
 * The run ends 200 ns after enable, more than 100 ns after ready. The step
 * is held to 0.5 ps (71 points in a period), because the steps that gear's
 * truncation error allows at 28 GHz (about 1.3 ps) damp the coils and read
-* the gain about 0.5 dB low.
+* the gain 0.4 dB low at tt.
 
 .include ../netlist/bw_passives.spice
 .include ../netlist/bw_lna.spice

@@ -1,13 +1,15 @@
 beam-wake two-tone bench: IM3 and IP3 at 28 GHz, enabled
 * ============================================================================
-* two_tone.sp  two tones at 27.9 and 28.1 GHz, IM3 from the transistors
+* two_tone.sp  two tones at 27.95 and 28.05 GHz, IM3 from the transistors
 * ============================================================================
-* The tones are 200 MHz apart, so the tones and every product near 28 GHz
-* repeat exactly every 10 ns and the bins at 28 GHz +- 0.2 k GHz stay empty
-* for the noise floor. Each level runs 10 ns to settle and two 10 ns windows
-* for the FFT, and the IM3 of the two windows is compared. The fixed 0.25 ps
-* step (143 points in a period) keeps the numerical floor more than 40 dB
-* under the IM3 of the lowest level.
+* The tones are 100 MHz apart, the spacing of the stage model's difference
+* frequency, so that the bias network presents the same impedance to the
+* square term's products. The tones and every product near 28 GHz repeat
+* exactly every 20 ns, and the bins at 28 GHz +- 0.1 k GHz stay empty for the
+* noise floor. Each level runs 10 ns to settle and two 20 ns windows for the
+* FFT, and the IM3 of the two windows is compared. The fixed 0.25 ps step
+* (143 points in a period) keeps the numerical floor more than 40 dB under
+* the IM3 of the lowest level.
 
 .include ../netlist/bw_passives.spice
 .include ../netlist/bw_lna.spice
@@ -16,8 +18,8 @@ beam-wake two-tone bench: IM3 and IP3 at 28 GHz, enabled
 .param vdd_logic=1.2
 .param tone_dbm=-40
 .param tone_emf={sqrt(8*50*1e-3*10**(tone_dbm/10))}
-.param f_low=27.9e9
-.param f_high=28.1e9
+.param f_low=27.95e9
+.param f_high=28.05e9
 
 * ---------------------------------------------------------------- supplies
 vdd  vdd       0 dc {vdd}
@@ -48,7 +50,7 @@ save rf_out
 foreach level 50 40 30
   alterparam tone_dbm = -$level
   reset
-  tran 0.25p 30n 0 0.25p
+  tran 0.25p 50n 0 0.25p
   wrdata two_tone_m{$level}.dat rf_out
 end
 .endc

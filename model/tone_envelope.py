@@ -16,11 +16,11 @@ from scipy.interpolate import CubicSpline
 
 from model import measure, post
 
-WINDOW_PERIODS = 28
-WINDOW_STEP = 0.25e-9
+WINDOW_PERIODS    = 28
+WINDOW_STEP       = 0.25e-9
 POINTS_PER_PERIOD = 32
-BAND_DB = 1.0
-FINAL_WINDOW = 10e-9
+BAND_DB           = 1.0
+FINAL_WINDOW      = 10e-9
 
 
 # ---------------------------------------------------------------- demodulation
@@ -76,30 +76,15 @@ def band_times(time, gain, start, final_window=FINAL_WINDOW, band=BAND_DB):
     """
     time = np.asarray(time, dtype=float)
     gain = np.asarray(gain, dtype=float)
-    if time.ndim != 1 or time.shape != gain.shape or len(time) < 3 or np.any(np.diff(time) <= 0):
-        raise measure.DataError("a gain trace needs rising times and one gain at each")
-    if not time[0] <= start < time[-1] - final_window:
-        raise measure.DataError("the start or the final window lies outside the run")
-    tail = time >= time[-1] - final_window
-    final = float(np.mean(gain[tail]))
-    inside = np.abs(gain - final) <= band
-    after = time >= start
-
-    def entry(index):
-        if index == 0 or inside[index - 1] or time[index - 1] < start:
-            return float(time[index] - start)
-        edge = final + math.copysign(band, gain[index - 1] - final)
-        t0, t1, g0, g1 = time[index - 1], time[index], gain[index - 1], gain[index]
-        return float(t0 + (edge - g0) * (t1 - t0) / (g1 - g0) - start)
-
-    outside = np.flatnonzero(after & ~inside)
-    if len(outside) == 0:
-        return final, 0.0, 0.0
-    if outside[-1] + 1 >= len(time):
-        raise measure.DataError("the gain is still outside the band at the end of the run")
-    settle = entry(outside[-1] + 1)
-    first = entry(np.flatnonzero(after & inside)[0])
-    return final, settle, first
+    settle = measure.settle_time(time, gain, start, band, final_window, relative=False)
+    final = measure.tail_mean(time, gain, final_window)
+    inside = (np.abs(gain - final) <= band) & (time >= start)
+    index = np.flatnonzero(inside)[0]
+    if index == 0 or time[index - 1] < start:
+        return final, settle, float(time[index] - start)
+    edge = final + math.copysign(band, gain[index - 1] - final)
+    t0, t1, g0, g1 = time[index - 1], time[index], gain[index - 1], gain[index]
+    return final, settle, float(t0 + (edge - g0) * (t1 - t0) / (g1 - g0) - start)
 
 
 # ---------------------------------------------------------------- bench
@@ -108,10 +93,10 @@ def gain_trace(folder):
     """Times, gain in dB and the enable, release and ready times of an envelope run."""
     data = measure.read_table(Path(folder) / "envelope.dat", ["time", "enable", "precharge", "ready", "rf_out"])
     time = data["time"].real
-    logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
-    enabled = measure.crossing_time(time, data["enable"].real, logic / 2)
-    released = measure.crossing_time(time, data["precharge"].real, logic / 2, rising=False, after=enabled)
-    ready = measure.crossing_time(time, data["ready"].real, logic / 2, after=enabled)
+    middle = post.logic_midpoint()
+    enabled = measure.crossing_time(time, data["enable"].real, middle)
+    released = measure.crossing_time(time, data["precharge"].real, middle, rising=False, after=enabled)
+    ready = measure.crossing_time(time, data["ready"].real, middle, after=enabled)
     centres, amplitude = demodulate(time, data["rf_out"].real, post.CENTRE)
     events = {"enable": enabled, "release": released, "ready": ready}
     return centres, gain_db(amplitude), events

@@ -17,22 +17,22 @@ from scipy.interpolate import CubicSpline
 
 from model import measure
 
-F_LOW = 27.9e9
-F_HIGH = 28.1e9
-LOAD_OHM = 50.0
-WINDOW = 10e-9
-RATE = 1.024e12
-FLOOR_BAND = (26e9, 30e9)
+F_LOW        = 27.95e9
+F_HIGH       = 28.05e9
+LOAD_OHM     = 50.0
+WINDOW       = 20e-9
+RATE         = 1.024e12
+FLOOR_BAND   = (26e9, 30e9)
+FILE_PATTERN = re.compile(r"two_tone_m(\d+(?:\.\d+)?)\.dat$")
 # IM3 must stand this far above the largest empty bin, so that the floor
 # moves it by less than 1 dB.
 FLOOR_MARGIN_DB = 20.0
-FILE_PATTERN = re.compile(r"two_tone_m(\d+(?:\.\d+)?)\.dat$")
 
 
 # ---------------------------------------------------------------- spectrum
 
 def spectrum(time, value, start, stop, rate=RATE):
-    """Peak amplitude of each FFT bin between start and stop, and the bin frequencies.
+    """Bin frequencies and the peak amplitude in each bin of an FFT between start and stop.
 
     The waveform is resampled on a uniform grid by a cubic spline, since ngspice's
     time steps are not uniform and a linear resampling adds its own distortion.

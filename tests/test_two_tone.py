@@ -15,9 +15,9 @@ CASES = Path(__file__).parent / "cases"
 LOW, HIGH = two_tone.F_LOW, two_tone.F_HIGH
 
 
-def uneven_time(stop, seed=7):
-    """Time points 0.15 to 0.35 ps apart up to stop, as a variable-step simulator gives them."""
-    steps = np.random.default_rng(seed).uniform(0.15e-12, 0.35e-12, int(stop / 0.2e-12))
+def uneven_time(stop=2 * two_tone.WINDOW, seed=7):
+    """Time points 0.3 to 0.7 ps apart up to stop, as a variable-step simulator gives them."""
+    steps = np.random.default_rng(seed).uniform(0.3e-12, 0.7e-12, int(stop / 0.4e-12))
     time = np.concatenate([[0.0], np.cumsum(steps)])
     return np.append(time[time < stop - 0.1e-12], stop)
 
@@ -45,7 +45,7 @@ def product_output(time, level_dbm, gain_db, iip3_low, iip3_high):
 
 @pytest.mark.parametrize("iip3_low, iip3_high", [(-9.0, -12.0), (-12.0, -9.0)])
 def test_known_products_give_the_worse_side(tmp_path, iip3_low, iip3_high):
-    time = uneven_time(20e-9)
+    time = uneven_time()
     for level in (-40.0, -30.0):
         write_level(tmp_path, level, product_output(time, level, 18.0, iip3_low, iip3_high), time)
     figures = two_tone.figures(two_tone.read_levels(tmp_path))
@@ -67,7 +67,7 @@ def test_cubic_amplifier_matches_the_textbook_intercept(tmp_path):
     # g3 puts the intercept at 0 dBm.
     g1 = 8.0
     g3 = 4 * g1 / (3 * 2 * 50 * 1e-3)
-    time = uneven_time(20e-9)
+    time = uneven_time()
     for level in (-40.0, -30.0, -20.0):
         tones = amplitude_of(level) * (np.cos(2 * math.pi * LOW * time) + np.cos(2 * math.pi * HIGH * time))
         write_level(tmp_path, level, g1 * tones - g3 * tones**3, time)
@@ -111,7 +111,7 @@ def test_slope_of_two_levels():
 # ---------------------------------------------------------------- bad input
 
 def test_linear_output_in_noise_fails(tmp_path):
-    time = uneven_time(20e-9)
+    time = uneven_time()
     noise = np.random.default_rng(3).normal(0, 1e-4, len(time))
     for level in (-40.0, -30.0):
         write_level(tmp_path, level, product_output(time, level, 18.0, 60.0, 60.0) + noise, time)
@@ -120,7 +120,7 @@ def test_linear_output_in_noise_fails(tmp_path):
 
 
 def test_one_level_fails(tmp_path):
-    time = uneven_time(20e-9)
+    time = uneven_time()
     write_level(tmp_path, -40.0, product_output(time, -40.0, 18.0, -10.0, -10.0), time)
     with pytest.raises(measure.DataError, match="two input levels"):
         two_tone.read_levels(tmp_path)
@@ -128,7 +128,7 @@ def test_one_level_fails(tmp_path):
 
 
 def test_garbled_level_fails(tmp_path):
-    time = uneven_time(20e-9)
+    time = uneven_time()
     write_level(tmp_path, -30.0, product_output(time, -30.0, 18.0, -10.0, -10.0), time)
     shutil.copy(CASES / "two_tone_garbled.dat", tmp_path / "two_tone_m40.dat")
     with pytest.raises(measure.DataError):
@@ -147,6 +147,6 @@ def test_short_run_fails():
 
 
 def test_window_of_broken_periods_fails():
-    time = uneven_time(20e-9)
+    time = uneven_time()
     with pytest.raises(measure.DataError, match="whole number"):
         two_tone.tone_powers(time, np.cos(2 * math.pi * LOW * time), time[-1], window=7.5e-9)
