@@ -73,8 +73,9 @@ The findings are listed in the following table.
      - high
      - The model rescales Fmin - 1 and Rn by T/290, and a passive's noise as
        (L - 1) T/290. The noise bench refers its figure to a 290 K source.
-     - pytest attenuator cases at 290, 358.15 and 233.15 K; model_nf row
-       (model not built yet)
+     - pytest attenuator cases at 290, 358.15 and 233.15 K
+       (tests/test_model.py); model_nf row at every corner, 0.0011 to
+       0.0039 dB on the extracted core
    * - DR-6
      - A bias-loop row that read a device current in an AC run could not
        fail.

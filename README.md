@@ -35,6 +35,8 @@ The sequencer (rtl/bw_seq.sv) counts a 200 MHz clock. It raises bias_en and prec
 
 ### 2.1 Rows of the specification and of the project
 
+The datasheet, doc/datasheet.md, gives the figures at every corner, the curves, the wake, the model's agreement, the two-tone and envelope runs, the sequencer and the layout. The table below gives the worst of each row.
+
 The figures in the following table come from `signoff run signoff/beam_wake.toml` on the extracted core: Magic's extraction of the layout of bw_core, capacitance only, with its parallel MOS fingers merged (`make pex`, section 2.2), around which bw_lna and the coil models sit as in every deck; the kit's buffers in the benches are their extracted layouts too. Each figure is the worst over the corners or samples named. The corners are tt (1.5 V, 27 C), ss_cold and ss_hot (ss, worst-case HBT, rppd and MIM, 1.35 V, -40 and 85 C), and ff_cold and ff_hot (ff, best case, 1.65 V). Mismatch rows take 20 fixed-seed samples. The column Netlist says which netlist gave the figure.
 
 | Figure | Limit | Worst | Where | Bench | Netlist |
@@ -71,10 +73,16 @@ The figures in the following table come from `signoff run signoff/beam_wake.toml
 | Phase margin of the helper loop (R3-4) | 45 deg min | 53.1 deg | ff_hot | loop_gain | extracted |
 | ready after both currents within 2 % (R3-6) | 0 ns min | 27.3 ns | ss_hot | wake | extracted |
 | Level shifter delay at the crossings of vdd and vdd_logic | 2 ns max | 1.82 ns | ss_cold, 1.35 V with 1.08 V | lshift | extracted |
+| Sequencer routed in the stock flow, violations after detailed route | 0 max | 0 | | seq_flow | routed netlist |
+| Sequencer setup slack, slow and fast corners, 5 % derate | 0 ns min | 2.064 ns | slow | seq_flow | routed netlist |
+| Sequencer hold slack, slow and fast corners, 5 % derate | 0 ns min | 0.125 ns | fast | seq_flow | routed netlist |
+| Model against transistors, noise figure at 28 GHz | 0.4 dB max | 0.0039 dB | ff_hot | model | model and extracted |
+| Model gain within 1 dB of final, fed the wake's currents | 100 ns max | 31.1 ns | ss_cold | model_wake | model and extracted |
+| Model IIP3 at 28 GHz, stretch goal | -14 dBm min | -10.8 dBm | ff_cold | model | model |
 
 The wake bench also prints the residual of vb1 and vb2 at the release of precharge (R3-5) and the largest departure of ic1 and ic2 in the 30 ns after it (R3-7). At the five corners the wake takes 51.7 to 62.8 ns and the residual is -1.75 to +0.74 mV, within the aim of R3-5 (3 mV and 70 ns), and the currents dip 6.1 to 9.6 % after release. In the 20 mismatch samples the wake takes 52.9 to 59.2 ns at tt and 51.3 to 61.0 ns at ff_cold, within 70 ns, but the residual spreads from -11.4 to +5.9 mV at tt and from -8.0 to +6.6 mV at ff_cold, so the aim of 3 mV is missed in mismatch: precharge drives vb1 and vb2 to the replica's level, and the mismatch between the replica with its source and the stages with their loop sets how far that lies from the final bias (failure note 2.19); the loop then settles the rest within the wake row. The dips after release reach 15.0 % (ic1) and 16.8 % (ic2) in those samples. The enabled power is 12.5 mW at tt with the replica feed off after release. The figures at the crossings of the ranges, on the schematic, are in doc/crossings.md.
 
-The verdict is SIGNOFF OPEN: every row with a bench is met on the extracted core, and the rows of the noise model, the wake model and the sequencer's flow have no bench yet; signoff/pending lists them with their reasons.
+Every row is met on the extracted core, and the verdict of both configurations is SIGNOFF PASS, with nothing in signoff/pending. The model agrees with the transistors within 0.004 dB of noise figure at every corner (model bench), and its gain on the wake's currents settles 26 to 31 ns after enable (model_wake bench).
 
 ### 2.2 The drawn core
 
@@ -109,12 +117,16 @@ The project needs the tools of the chip machine (ngspice, xschem, Icarus Verilog
     make pex     # build/pex/bw_core.spice: Magic's extraction with its MOS fingers merged
     make test    # pytest, then signoff run on signoff/beam_wake.toml and signoff/bw_core.toml
     make crossings  # the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
+    make flow       # the sequencer through the stock OpenROAD flow, into build/flow
+    make plots      # the datasheet's plots, from signoff sim runs
+    make two_tone   # transistor two-tone run at 28 GHz (outside CI)
+    make envelope   # transistor envelope of a -40 dBm tone through a wake (outside CI)
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. `make design` runs the design decks under bench/design.
 
 ## 4 Run time
 
-The CPU time of one run of each deck at tt on the extracted core, measured with `/usr/bin/time` on the decks of the sign-off run of section 2.1, is listed in the following table. Each ngspice run uses one thread. loop_gain, a command, and seq_sim were not timed.
+The CPU time of one run of each deck at tt on the extracted core, measured with `/usr/bin/time` on the decks of the sign-off run of section 2.1, is listed in the following table. Each ngspice run uses one thread. loop_gain, a command, and seq_sim were not timed. The commands model and model_wake are timed by their run folders in a whole sign-off run, while other benches shared the cores, and seq_flow by `signoff sim` alone.
 
 | Bench | CPU time | Runs in `signoff run` |
 |---|---|---|
@@ -126,5 +138,8 @@ The CPU time of one run of each deck at tt on the extracted core, measured with 
 | supply_order | 4.6 s | 45 (ramps and reference at 5 corners) |
 | bias_loop | 24 s | 5 |
 | lshift | 16 s | 20 (supply crossings at 5 corners) |
+| model (command) | 15 s wall | 5 |
+| model_wake (command) | 185 s wall | 5 |
+| seq_flow (command) | 45 s wall | 1 |
 
 That is about 74 CPU minutes. On 8 cores the spec check of beam_wake took 574 s in the run of section 2.1, and the whole `signoff run` 9.9 min; `signoff run signoff/bw_core.toml` took 21 s.

@@ -160,6 +160,22 @@ ngspice lowers the case of the sim_args path, and a missing file gives only a wa
 
 With four settle cycles, ready rose 65.1 ns after enable, while both collector currents reached 2 % only 72.8 to 81.6 ns after enable, and ic1 was still 15 % low at ready at tt. The function row could not see this, because it measures its tone 45 ns after ready. SETTLE_CYCLES is now 9, so ready rises 90.1 ns after enable. The wake bench prints ready minus settling, which is 6.9 ns at ss_cold and 13.2 to 23.9 ns at the other corners, and a project row holds it at zero or more.
 
+### 3.6 Core too small for the stock power grid
+
+At 30 % utilisation the stock flow's floorplan stopped with PDN-0185 (insufficient width, 50.4 um, for the TopMetal1 straps). The stock grid's TopMetal straps need a core of about 55 um on a side, so CORE_UTILIZATION is 20 (flow/config.mk).
+
+### 3.7 Timing reports empty without an error
+
+OpenROAD's with_output_to_variable runs its script inside catch and returns only the result, so a report that failed left an empty section and no error. flow/timing.tcl captures reports with sta::redirect_string_begin and redirect_string_end, which pass errors on, and flow/run_flow.py fails on a missing section or a slack it cannot read.
+
+### 3.8 RC scaled before extraction
+
+adjust_rc before extract_parasitics stops with RCX-0004 (design not loaded). The slow and fast RC scaling (1.11 and 0.89) is applied after extraction, and the scaled parasitics were checked against the nominal ones.
+
+### 3.9 Clock-tree balancing load without parasitics
+
+The tree's balancing load (clkload0) drives no net, so OpenSTA always reports one driver without parasitics. The timing script accepts such a driver only when it has no load, and an input port always counts as loaded.
+
 ## 4 Benches
 
 ### 4.1 Noise figure off by a square
@@ -240,4 +256,18 @@ The operating-point deck wrote `let vc1 = v(c1)` and then `let supply_c1 = v(vc1
 ### 6.6 Operating point lost after alterparam and reset
 
 The stage decks first ran every point of the grid in one ngspice, with alterparam and reset between them. At ff_cold the operating point of stage 1 at the top of the grid failed there (gmin, source stepping and the transient operating point all failed, the thermal limit saw NaN), while the same point alone in a fresh ngspice converged in 1.8 s (model_wake, ff_cold, extracted). Fix: each operating point and each stage point runs in an ngspice of its own.
+
+## 7 Long runs
+
+### 7.1 Tone gain low at the wake bench's step limit
+
+The first envelope run at tt, with the function bench's step limit of 10 ps, read a final gain of 18.70 dB against 19.13 dB from the sp bench. With gear integration ngspice took steps of about 1.35 ps at 28 GHz (26 points a period), which damps the coils. The envelope and two-tone benches hold the step to 0.5 ps and 0.25 ps, and the two-tone gain then agrees with the sp bench within 0.02 dB. The function row keeps its step, since its 0.4 dB bias is pessimistic against a 12 dB limit, and the datasheet says so.
+
+### 7.2 Distortion from resampling
+
+Linear resampling of ngspice's uneven time points added distortion of its own near the IM3 products. The two-tone bench runs at a fixed step, resamples with a cubic spline over whole common periods and reads the floor from the bins where no product can fall. The floor then lies 48 to 52 dB under IM3 at -50 dBm per tone, and a check at half the step (at an earlier tone spacing of 200 MHz) moved IIP3 by 0.003 dB at -40 dBm.
+
+### 7.3 Intercept read outside the weak-signal region
+
+At -30 dBm per tone the IM3 slope is 3.28 at tt, so an IIP3 read there comes out 1.6 dB low. The two-tone post takes IIP3 at -50 dBm per tone and prints the slopes between the levels.
 
