@@ -10,14 +10,13 @@ model: at each instant, stage 1 at ic1 and stage 2 at ic2, with T2 between
 them, give the gain at 28 GHz between 50 ohm terminations.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import amplifier, cascade, measure, post, stages
+from model import amplifier, measure, post, stages
 
 ROOT = Path(__file__).resolve().parent.parent
 WAKE_DECK = ROOT / "bench" / "wake.sp"

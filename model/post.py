@@ -173,22 +173,27 @@ def bias_loop(folder):
 BENCHES = {"sp": sp, "noise": noise, "wake": wake, "pd": pd, "function": function, "bias_loop": bias_loop}
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+def print_figures(folder, compute):
+    """Prints the figures that compute(folder) returns; the exit code of a post script."""
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
         print(f"error: no run folder {folder}", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](folder)
+        figures = compute(folder)
     except measure.DataError as error:
         print(f"error: {error}")
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    return print_figures(argv[2] if len(argv) == 3 else None, BENCHES[argv[1]])
 
 
 if __name__ == "__main__":

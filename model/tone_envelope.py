@@ -7,7 +7,6 @@ FOLDER defaults to $SIGNOFF_DIR. Figures are printed as "name = number".
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -124,18 +123,7 @@ def main(argv):
     if len(argv) > 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print(f"error: no run folder {folder}", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder)
-    except measure.DataError as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.print_figures(argv[1] if len(argv) == 2 else None, figures)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@ FOLDER defaults to $SIGNOFF_DIR. Figures are printed as "name = number".
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from model import measure
+from model import measure, post
 
 F_LOW        = 27.95e9
 F_HIGH       = 28.05e9
@@ -191,18 +190,7 @@ def main(argv):
     if len(argv) > 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print(f"error: no run folder {folder}", file=sys.stderr)
-        return 2
-    try:
-        values = figures(read_levels(folder))
-    except measure.DataError as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.print_figures(argv[1] if len(argv) == 2 else None, lambda folder: figures(read_levels(folder)))
 
 
 if __name__ == "__main__":
