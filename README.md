@@ -142,4 +142,4 @@ The CPU time of one run of each deck at tt on the extracted core, measured with 
 | model_wake (command) | 185 s wall | 5 |
 | seq_flow (command) | 45 s wall | 1 |
 
-That is about 74 CPU minutes. On 8 cores the spec check of beam_wake took 574 s in the run of section 2.1, and the whole `signoff run` 9.9 min; `signoff run signoff/bw_core.toml` took 21 s.
+The decks above take about 74 CPU minutes. In a whole `signoff run signoff/beam_wake.toml` on 8 cores, with the model benches and the planted faults, and with other simulations sharing the cores, the spec check took 832 s and the whole run 14.5 min (81 CPU minutes); `signoff run signoff/bw_core.toml` takes about 20 s. CI's own time is printed at the end of its log.
