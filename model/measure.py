@@ -155,6 +155,17 @@ def passive_noise_factor(loss, kelvin):
 
 # ---------------------------------------------------------------- waveforms
 
+def waveform(time, value, least=0):
+    """time and value as float arrays, one value at each of least or more rising time points."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < least:
+        raise DataError(f"a waveform needs one value at each of {least} or more time points")
+    if np.any(np.diff(time) <= 0):
+        raise DataError("time points do not rise")
+    return time, value
+
+
 def settle_time(time, value, start, band, final_window, relative=True):
     """Time from start until value last leaves a band around its final value.
 
@@ -162,10 +173,7 @@ def settle_time(time, value, start, band, final_window, relative=True):
     it, or with relative=False a width in the value's own unit (for a gain in dB).
     Returns 0 when the value never leaves the band after start.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 3 or np.any(np.diff(time) <= 0):
-        raise DataError("a waveform needs rising time points and one value at each")
+    time, value = waveform(time, value, least=3)
     if not time[0] <= start < time[-1] - final_window:
         raise DataError("the start or the final window lies outside the run")
     tail = time >= time[-1] - final_window
@@ -251,10 +259,7 @@ def vce_while_conducting(time, vce, current, threshold):
 
 def largest_departure(time, value, start, stop, final):
     """Signed value - final of the point farthest from final between start and stop."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or np.any(np.diff(time) <= 0):
-        raise DataError("a waveform needs rising time points and one value at each")
+    time, value = waveform(time, value)
     if not time[0] <= start < stop <= time[-1]:
         raise DataError("the window lies outside the run")
     window = (time >= start) & (time <= stop)

@@ -31,12 +31,7 @@ def demodulate(time, value, frequency, periods=WINDOW_PERIODS, step=WINDOW_STEP)
     keeps the bias transients at the output, which pass the output coupling
     capacitor during the wake, from leaking into the tone.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 4:
-        raise measure.DataError("a waveform needs one value at each of four or more time points")
-    if np.any(np.diff(time) <= 0):
-        raise measure.DataError("time points do not rise")
+    time, value = measure.waveform(time, value, least=4)
     if not np.all(np.isfinite(value)):
         raise measure.DataError("a value is not finite")
     length = periods / frequency

@@ -36,12 +36,7 @@ def spectrum(time, value, start, stop, rate=RATE):
     The waveform is resampled on a uniform grid by a cubic spline, since ngspice's
     time steps are not uniform and a linear resampling adds its own distortion.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 4:
-        raise measure.DataError("a waveform needs one value at each of four or more time points")
-    if np.any(np.diff(time) <= 0):
-        raise measure.DataError("time points do not rise")
+    time, value = measure.waveform(time, value, least=4)
     if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
         raise measure.DataError(f"the window {start:g} to {stop:g} s lies outside the run")
     count = int(round((stop - start) * rate))
