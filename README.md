@@ -24,7 +24,7 @@ The ports of bw_lna are listed in the following table.
 | rf_out | output | RF | 50 ohm, AC-coupled |
 | vdd | supply | 1.35 to 1.65 V | amplifier and bias supply |
 | vdd_logic | supply | 1.08 to 1.32 V | input side of the level shifters |
-| vss | ground | | single ground and substrate tie |
+| vss | ground | | single ground and substrate tie, and the ground return of rf_in and rf_out |
 | iref | input | 0.77 V at tt (sp bench, extracted) | 50 uA reference current, sourced into the pin |
 | bias_en | input | vdd_logic | high turns the bias on |
 | precharge | input | vdd_logic | high drives the bias nodes from the replica driver and holds the bias loop |
@@ -45,7 +45,7 @@ The figures in the following table come from `signoff run signoff/beam_wake.toml
 | Gain, 26 to 30 GHz | 10 dB min | 15.6 dB | ss_hot | sp | extracted |
 | S11, 26 to 30 GHz | -8 dB max | -14.9 dB | ff_cold | sp | extracted |
 | mu, 0.1 to 60 GHz | 1 min | 1.118 | ss_hot | sp | extracted |
-| Vce of every npn13G2, enabled | 1.3 V max | 1.202 V | ff_cold | sp | extracted |
+| Vce of every npn13G2, enabled and settled | 1.3 V max | 1.202 V | ff_cold | sp | extracted |
 | Enabled power | 16 mW max | 12.5 mW | tt | sp | extracted |
 | Noise figure, 26 to 30 GHz | 4.5 dB max | 3.33 dB | ss_hot | noise | extracted |
 | Noise figure at tt, stretch goal | 3 dB max | 2.47 dB | tt | noise | extracted |

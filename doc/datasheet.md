@@ -20,7 +20,7 @@ The signal and bias paths are shown below. Coils and transformers are lumped mod
  enable, clk 200 MHz --> bw_seq --> bias_en, precharge, ready
 ```
 
-Each collector is fed through an rppd drop resistor decoupled by cap_cmim, so that no npn13G2 sees more than 1.3 V between collector and emitter when enabled. The reference transistor Qref runs at the current density of Q1 and Q2, so the emitter-area ratios set the stage currents (3.2 and 4.0 mA). The helper transistor QH senses Qref's collector and drives the PMOS that supplies the base current into vb, from which each stage's base is fed through a filter Rf and Cf. In power-down every base is clamped to vss.
+Each collector is fed through an rppd drop resistor decoupled by cap_cmim, so that no npn13G2 sees more than 1.3 V between collector and emitter once the bias has settled (section 5.2 gives the wake). The reference transistor Qref runs at the current density of Q1 and Q2, so the emitter-area ratios set the stage currents (3.2 and 4.0 mA). The helper transistor QH senses Qref's collector and drives the PMOS that supplies the base current into vb, from which each stage's base is fed through a filter Rf and Cf. In power-down every base is clamped to vss.
 
 ### 1.2 Blocks
 
@@ -46,7 +46,7 @@ The ports of bw_lna are listed in the following table.
 | rf_out | output | RF | 50 ohm, AC-coupled |
 | vdd | supply | 1.35 to 1.65 V | amplifier and bias supply |
 | vdd_logic | supply | 1.08 to 1.32 V | input side of the level shifters |
-| vss | ground | | single ground and substrate tie |
+| vss | ground | | single ground and substrate tie, and the ground return of rf_in and rf_out |
 | iref | input | 0.68 to 0.85 V | 50 uA reference current, sourced into the pin |
 | bias_en | input | vdd_logic | high turns the bias on |
 | precharge | input | vdd_logic | high drives vb1 and vb2 from the replica driver |
@@ -74,7 +74,7 @@ The operating range and the corners of the sign-off are listed in the following 
 | ff_cold | ff | best case | 1.65 | 1.32 | -40 |
 | ff_hot | ff | best case | 1.65 | 1.32 | 85 |
 
-The source and load are 50 ohm. The reference is 50 uA, sourced into iref by a PMOS mirror on vdd in every bench (bench/bw_refsrc.spice), and the logic inputs are driven by the kit's sg13g2_buf_2 on vdd_logic.
+The source and load are 50 ohm. Both return to vss itself. Every figure is taken with no inductance between vss and the ground of the RF ports, and an inductance shared between them lowers mu and can bring it below 1. The reference is 50 uA, sourced into iref by a PMOS mirror on vdd in every bench (bench/bw_refsrc.spice), and the logic inputs are driven by the kit's sg13g2_buf_2 on vdd_logic.
 
 ## 4 RF performance
 
@@ -146,7 +146,7 @@ The model lies 0.9 dB below the transistors at tt and 0.2 dB below at ss_hot. At
 
 ### 5.1 Sequence
 
-The sequencer has four states, listed in the following table. Enable passes a two-stage synchroniser, so bias_en and precharge rise about 15 ns after enable. Enable low or rst_n low clears the state register without the clock, so the bias turns off at once.
+The sequencer has four states, listed in the following table. Enable passes a two-stage synchroniser, so bias_en and precharge rise about 15 ns after enable. Enable low or rst_n low clears the state register asynchronously, so bias_en and precharge fall at once, without the clock.
 
 | State | bias_en | precharge | ready | Leaves when |
 |---|---|---|---|---|
@@ -288,7 +288,7 @@ The figures of `signoff run signoff/bw_core.toml` on the same commit are listed 
 | Wiring capacitance extracted | 2438.5 fF |
 | DRC errors (kit deck) | 0 |
 | LVS | match |
-| Largest Vce of every npn13G2, enabled, on the extracted core | 1.202 V at ff_cold |
+| Largest Vce of every npn13G2, enabled and settled, on the extracted core | 1.202 V at ff_cold |
 | Planted layout fault (a via stack left out) | caught by LVS |
 | Verdict | SIGNOFF PASS |
 
