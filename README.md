@@ -142,4 +142,4 @@ The CPU time of one run of each deck at tt on the extracted core, measured with 
 | model_wake (command) | 185 s wall | 5 |
 | seq_flow (command) | 45 s wall | 1 |
 
-The decks above take about 74 CPU minutes. In a whole `signoff run signoff/beam_wake.toml` on 8 cores, with the model benches and the planted faults, and with other simulations sharing the cores, the spec check took 832 s and the whole run 14.5 min (81 CPU minutes); `signoff run signoff/bw_core.toml` takes about 20 s. CI's own time is printed at the end of its log.
+The decks above take about 74 CPU minutes. In a whole `signoff run signoff/beam_wake.toml` on 8 cores, with the model benches and the planted faults, and with other simulations sharing the cores, the spec check took 832 s and the whole run 14.5 min (81 CPU minutes); `signoff run signoff/bw_core.toml` takes about 20 s. One whole `.ci/run` in a clean clone of commit edbfe06, with an empty HOME on 8 cores, took 23.3 min and 160 CPU minutes (user 157.3, system 2.5, from `time`); CI's own time is printed at the end of its log.
